@@ -35,8 +35,10 @@ Rcode6 code_source6 code6 1k
 Rcode7 code_source7 code7 1k
 
 * Amplifier in its loop with the DAC on inm
-Xamplifier hold inm out ibias_amp vdd vss output_amplifier
-Xdac inm code0 code1 code2 code3 code4 code5 code6 code7 vtarget ibias_dac vdd vss trim_dac
+Xamplifier hold inm out ibias_amp ibias_amp_sink vdd vss output_amplifier
+Xamplifier_filter ibias_amp ibias_amp_sink vss vss gate_filter
+Xdac inm code0 code1 code2 code3 code4 code5 code6 code7 vtarget ibias_dac ibias_dac_sinkref ibias_dac_sink vdd vss trim_dac
+Xdac_filter ibias_dac_sinkref ibias_dac_sink vss vss gate_filter
 Cload out vss 2p
 XMcomparator bench_supply out comparator_tail vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 Icomparator comparator_tail vss 5u

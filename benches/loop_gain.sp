@@ -22,7 +22,8 @@ Rhold hold_source hold 600
 Chold hold vss 320f
 
 * Amplifier loop broken at inm by a probe between Rf and the input gate
-Xopamp hold inm_gate out ibias_amp vdd vss output_opamp
+Xopamp hold inm_gate out ibias_amp ibias_amp_sink vdd vss output_opamp
+Xopamp_filter ibias_amp ibias_amp_sink vss vss gate_filter
 Xfeedback out inm vss output_feedback
 Vprobe inm_gate inm dc 0 ac 0
 Iprobe 0 inm_gate dc 0 ac 0
@@ -34,7 +35,8 @@ Icomparator comparator_tail vss 5u
 
 * Trim DAC on inm, its reference loop broken at the sense input
 Xreference vtarget sense_gate gate ibias_dac vdd vss trim_reference_amplifier
-Xcore inm low low low low low low low code7 gate sense vdd vss trim_dac_core
+Xcore inm low low low low low low low code7 gate sense core_sinkref core_sink vdd vss trim_dac_core
+Xcore_filter core_sinkref core_sink vss vss gate_filter
 Vprobe_dac sense_gate sense dc 0 ac 0
 Iprobe_dac 0 sense_gate dc 0 ac 0
 
@@ -42,11 +44,13 @@ Iprobe_dac 0 sense_gate dc 0 ac 0
 Vhold_cl hold_source_cl 0 {hold_level} ac 1
 Rhold_cl hold_source_cl hold_cl 600
 Chold_cl hold_cl vss 320f
-Xamplifier_cl hold_cl inm_cl out_cl ibias_amp_cl vdd vss output_amplifier
+Xamplifier_cl hold_cl inm_cl out_cl ibias_amp_cl ibias_amp_cl_sink vdd vss output_amplifier
+Xamplifier_cl_filter ibias_amp_cl ibias_amp_cl_sink vss vss gate_filter
 Cload_cl out_cl vss 2p
 XMcomparator_cl vdd out_cl comparator_tail_cl vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 Icomparator_cl comparator_tail_cl vss 5u
-Xdac_cl inm_cl low low low low low low low code7 vtarget ibias_dac_cl vdd vss trim_dac
+Xdac_cl inm_cl low low low low low low low code7 vtarget ibias_dac_cl ibias_dac_cl_sinkref ibias_dac_cl_sink vdd vss trim_dac
+Xdac_cl_filter ibias_dac_cl_sinkref ibias_dac_cl_sink vss vss gate_filter
 
 .control
 set num_threads=1

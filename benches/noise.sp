@@ -18,7 +18,8 @@ Rcmp_bias ibias_cmp 0 1
 
 * copy 1, bottom plate just before it opens
 Xsampler1 vin vcal low high high low high low high vhold y1 vdd 0 input_sampler
-Xfollower1 y1 ybuf1 sf1bias vdd 0 source_follower
+Xfollower1 y1 ybuf1 sf1bias sf1bias_gate vdd 0 source_follower
+Xfollower1_filter sf1bias sf1bias_gate vdd 0 gate_filter
 Isf1 sf1bias 0 10u
 Xhold1 ybuf1 hold1 low high vdd 0 output_sampler
 Chold1 hold1 0 30f
@@ -28,14 +29,17 @@ Chold1 hold1 0 30f
 Vplate plate_level 0 0.4
 Rplate plate_level y2 1t
 Xsampler2 vin vcal low high low high low high low vhold y2 vdd 0 input_sampler
-Xfollower2 y2 ybuf2 ibias_sf vdd 0 source_follower
+Xfollower2 y2 ybuf2 ibias_sf ibias_sf_gate vdd 0 source_follower
+Xfollower2_filter ibias_sf ibias_sf_gate vdd 0 gate_filter
 Xhold2 ybuf2 hold2 high low vdd 0 output_sampler
 Chold2 hold2 0 30f
 
 * copy 3, amplifier, feedback and DAC at full code while C2 holds
 Xhold3 ybuf2 hold3 low high vdd 0 output_sampler
-Xamp3 hold3 inm3 out3 ibias_amp vdd 0 output_amplifier
-Xdac3 inm3 high high high high high high high high vtarget ibias_dac vdd 0 trim_dac
+Xamp3 hold3 inm3 out3 ibias_amp ibias_amp_sink vdd 0 output_amplifier
+Xamp3_filter ibias_amp ibias_amp_sink 0 0 gate_filter
+Xdac3 inm3 high high high high high high high high vtarget ibias_dac ibias_dac_sinkref ibias_dac_sink vdd 0 trim_dac
+Xdac3_filter ibias_dac_sinkref ibias_dac_sink 0 0 gate_filter
 Cload3 out3 0 2p
 
 .control

@@ -19,7 +19,8 @@ Vlow low 0 0
 * sampler in track loaded by the follower and the second track-and-hold
 Xbias vtarget vhold ibias_sf ibias_amp ibias_dac ibias_cmp vdd 0 bias_reference
 Xsampler vin vcal low high high low high low high vhold y vdd 0 input_sampler
-Xfollower y ybuf ibias_sf vdd 0 source_follower
+Xfollower y ybuf ibias_sf ibias_sf_gate vdd 0 source_follower
+Xfollower_filter ibias_sf ibias_sf_gate vdd 0 gate_filter
 Xhold ybuf hold low high vdd 0 output_sampler
 Camp hold 0 30f
 Ramp_bias ibias_amp 0 1

@@ -24,14 +24,16 @@ Xbias vtarget vhold_closed ibias_sf ibias_amp ibias_dac ibias_cmp vdd 0 bias_ref
 Rcharge_closed vhold_closed 0 150k
 Bplate_mid plate_mid_source 0 v = 0.95*(v(vhold_closed) - 0.35)
 Rplate_mid plate_mid_source plate_mid 1k
-Xfollower_mid plate_mid ybuf_mid ibias_sf vdd 0 source_follower
+Xfollower_mid plate_mid ybuf_mid ibias_sf ibias_sf_gate vdd 0 source_follower
+Xfollower_mid_filter ibias_sf ibias_sf_gate vdd 0 gate_filter
 Cload_mid ybuf_mid 0 350f
 
 * Bias a second follower at the top of the swing
 Bplate_top plate_top_source 0 v = 0.95*(v(vhold_closed) - 0.15)
 Rplate_top plate_top_source plate_top 1k
 Xbias_top vtarget vhold_top ibias_sf_top ibias_amp_top ibias_dac_top ibias_cmp_top vdd 0 bias_reference
-Xfollower_top plate_top ybuf_top ibias_sf_top vdd 0 source_follower
+Xfollower_top plate_top ybuf_top ibias_sf_top ibias_sf_top_gate vdd 0 source_follower
+Xfollower_top_filter ibias_sf_top ibias_sf_top_gate vdd 0 gate_filter
 Cload_top ybuf_top 0 350f
 
 * Load the mirror outputs with diodes

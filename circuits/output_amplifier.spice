@@ -1,23 +1,20 @@
 * Output amplifier
 
-.subckt output_amplifier hold inm out ibias vdd vss
-Xopamp hold inm out ibias vdd vss output_opamp
+.subckt output_amplifier hold inm out ibias sink_gate vdd vss
+Xopamp hold inm out ibias sink_gate vdd vss output_opamp
 Xfeedback out inm vss output_feedback
 .ends output_amplifier
 
 * Two-stage Miller op-amp
-.subckt output_opamp hold inm out ibias vdd vss
+.subckt output_opamp hold inm out ibias sink_gate vdd vss
 
 * Bias mirror
 XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2 mult=2 $ 10 uA diode, two units of 5 uA
 XMtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=4 mult=4 $ 20 uA tail, Vdsat near 0.15 V keeps the window low end
 XMsink out sink_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=24 mult=24 $ 120 uA, sinks the 64 uA DAC current with margin
 
-* Filter the output sink's gate
-* The sink copies the diode's noise twelve times into out, above the loop's reach.
-XRfilter1 ibias filter_mid vss sky130_fd_pr__res_high_po w=0.35 l=42 $ 40 kohm unit
-XRfilter2 filter_mid sink_gate vss sky130_fd_pr__res_high_po w=0.35 l=42 $ 80 kohm in all, pole near 1.6 MHz
-XCfilter sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about 1.2 pF
+* The sink's gate comes through a gate_filter, because the sink copies the
+* diode's noise twelve times into out, above the loop's reach.
 
 * Input pair
 XMinp stage1 hold tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ weak inversion, low Vgs for the 0.85 V window end

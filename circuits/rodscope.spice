@@ -7,12 +7,15 @@ Xbias vtarget vhold ibias_sf ibias_amp ibias_dac ibias_cmp vdd vss bias_referenc
 
 * signal path
 Xsampler vin vcal cal_sel cal_sel_b phi1 phi1_b phi1e phi2 phi2_b vhold y vdd vss input_sampler
-Xfollower y ybuf ibias_sf vdd vss source_follower
+Xfollower y ybuf ibias_sf ibias_sf_gate vdd vss source_follower
+Xfollower_filter ibias_sf ibias_sf_gate vdd vss gate_filter
 Xhold ybuf hold phi2e phi2e_b vdd vss output_sampler
-Xamp hold inm out ibias_amp vdd vss output_amplifier
+Xamp hold inm out ibias_amp ibias_amp_sink vdd vss output_amplifier
+Xamp_filter ibias_amp ibias_amp_sink vss vss gate_filter
 
 * trim loop
-Xdac inm code0 code1 code2 code3 code4 code5 code6 code7 vtarget ibias_dac vdd vss trim_dac
+Xdac inm code0 code1 code2 code3 code4 code5 code6 code7 vtarget ibias_dac ibias_dac_sinkref ibias_dac_sink vdd vss trim_dac
+Xdac_filter ibias_dac_sinkref ibias_dac_sink vss vss gate_filter
 Xcomparator out vtarget strobe decision ibias_cmp vdd vss comparator
 Xlogic trim_clk rst_n decision strobe cal_sel cal_sel_b code0 code1 code2 code3 code4 code5 code6 code7 done vdd vss trim_logic
 

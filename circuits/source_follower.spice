@@ -1,16 +1,9 @@
 * Source follower buffer
 
-.subckt source_follower y ybuf ibias vdd vss
+.subckt source_follower y ybuf ibias source_gate vdd vss
 
 * Mirror reference
 XMREF ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit of the 10 uA reference, wide for low Vdsat
-
-* Filter the mirror gate
-* The pole near 1.6 MHz keeps the reference's thermal noise, multiplied twelve
-* times by the mirror, out of the held samples.
-XRfilter1 ibias filter_mid vss sky130_fd_pr__res_high_po w=0.35 l=42 $ 40 kohm unit
-XRfilter2 filter_mid source_gate vss sky130_fd_pr__res_high_po w=0.35 l=42 $ second unit, 80 kohm in all
-XCfilter source_gate vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about 1.2 pF to vdd, so the source gates follow the supply
 
 * Current source, twelve units
 XMSRC1 ybuf source_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit, twelve give 120 uA with Vdsat under 0.25 V at ybuf 1.25 V and vdd 1.62 V

@@ -1,8 +1,8 @@
 * Trim DAC
 
-.subckt trim_dac inm code0 code1 code2 code3 code4 code5 code6 code7 vtarget ibias vdd vss
+.subckt trim_dac inm code0 code1 code2 code3 code4 code5 code6 code7 vtarget ibias sinkref sink_gate vdd vss
 Xamplifier vtarget sense gate ibias vdd vss trim_reference_amplifier
-Xcore inm code0 code1 code2 code3 code4 code5 code6 code7 gate sense vdd vss trim_dac_core
+Xcore inm code0 code1 code2 code3 code4 code5 code6 code7 gate sense sinkref sink_gate vdd vss trim_dac_core
 .ends trim_dac
 
 * Reference amplifier
@@ -22,7 +22,7 @@ Ccw_mirror mirror vss 3f
 .ends trim_reference_amplifier
 
 * Reference branch, switched sources and sink
-.subckt trim_dac_core inm code0 code1 code2 code3 code4 code5 code6 code7 gate sense vdd vss
+.subckt trim_dac_core inm code0 code1 code2 code3 code4 code5 code6 code7 gate sense sinkref sink_gate vdd vss
 
 * Reference current, 0.9 V over 24 Rf units
 XMreference sense gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=30 mult=30 $ 30 units carry 15 uA, so the 0.5 uA unit gives a 2.5 mV LSB and ±300 mV with 4 % to spare
@@ -31,13 +31,12 @@ Xresistor2 r8 r16 vss trim_reference_resistor
 Xresistor3 r16 vss vss trim_reference_resistor
 
 * Half-scale sink
+* A gate_filter from sinkref to sink_gate keeps the diode's noise, copied
+* sixteen times, out of Rf.
 XMsinkcopy sinkref gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=8 mult=8 $ 8 units, 4 uA into the sink diode
 XMsinkref sinkref sinkref ref_source vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 4 uA diode, long for output resistance
 XRref1 ref_source ref_mid vss sky130_fd_pr__res_high_po w=0.35 l=42 $ 40 kohm unit, 80 kohm drops 0.32 V like the sink's 5 kohm
 XRref2 ref_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=42
-XRfilter1 sinkref filter_mid vss sky130_fd_pr__res_high_po w=0.35 l=42 $ 40 kohm unit
-XRfilter2 filter_mid sink_gate vss sky130_fd_pr__res_high_po w=0.35 l=42 $ 80 kohm in all, pole near 3 MHz
-XCfilter sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ about 0.6 pF, keeps the 16-fold diode noise out of Rf
 XMsink inm sink_gate sink_source vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=16 mult=16 $ 64 uA half scale, long for output resistance
 
 * Degenerate the sink
