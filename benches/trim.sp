@@ -1,34 +1,11 @@
 rodscope trim with the input held at the calibration level
 .include circuits/rodscope.spice
 
-* supply
-Vdd vdd 0 {vdd}
-
 * input held at vcal so the trim is seen alone
 Vsource source 0 0.35
 Rsource source vin 200
-Vcal cal 0 0.35
-Rcal cal vcal 1k
-Vtarget target 0 0.9
-Rtarget target vtarget 1k
 
-* clocks and reset with real edges
-Vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
-Rclock clock_source clk 50
-Vtrim trim_source 0 pulse(0 {vdd} 0.5u 200p 200p 49.8n 100n)
-Rtrim trim_source trim_clk 50
-* Reset starts high and falls at 50 ns, because the search's asynchronous
-* reset acts on an edge and a level held from time zero leaves it unknown.
-Vreset reset_source 0 pwl(0 {vdd} 50n {vdd} 50.2n 0 0.45u 0 0.4502u {vdd})
-Rreset reset_source rst_n 50
-
-* chip and its load
-Xdut vin vcal vtarget clk trim_clk rst_n out done vdd 0 rodscope
-Cload out 0 2p
-Cdone done 0 5f
-
-* KLU runs this chain about 10% faster than the default solver.
-.option klu
+.include benches/stimulus.inc
 
 .control
 set num_threads=1

@@ -30,6 +30,8 @@ Ccode6 code6 0 10f
 Ccode7 code7 0 10f
 Cdone done 0 10f
 
+.include benches/search_model.inc
+
 .control
 set num_threads=1
 save vdd code0 code1 code2 code3 code4 code5 code6 code7 done cal_sel strobe

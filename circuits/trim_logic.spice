@@ -22,14 +22,12 @@ Xdec_a decision vss vss vdd vdd dec_n sky130_fd_sc_hd__inv_1
 Xdec_b dec_n vss vss vdd vdd dec_p sky130_fd_sc_hd__inv_1
 
 * Run the search in Icarus
-* The vvp path is relative to the run folder, six levels below the root
-* (build/signoff/NAME/spec/BENCH/CORNER), because $ROOT is not expanded in a
-* listed cell and ngspice lowers the case of the path.
+* The d_cosim model card (search) comes from the testbench, where signoff
+* resolves the path of the compiled search.
 Ain [clk_p rst_p dec_p] [clk_d rst_d dec_d] to_digital
 Asearch [clk_d rst_d dec_d] [sel_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d] search
 Aout [sel_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d] [sel_a c7_a c6_a c5_a c4_a c3_a c2_a c1_a c0_a done_a] to_analog
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-.model search d_cosim simulation="ivlng" sim_args=["../../../../../../build/rtl/trim_search.vvp"] delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 
 * Buffer outputs to full swing
