@@ -7,13 +7,16 @@ Rsource source vin 200
 
 .include benches/stimulus.inc
 
+* time step, halved once by make step-check
+.param step=0.1n
+.csparam tstep={step}
+
 .control
 set num_threads=1
-save v(out) v(vtarget) v(done) v(vdd) v(xdut.vhold) i(vdd)
+save v(out) v(vtarget) v(done) v(vdd) v(xdut.vhold) i(vdd) v(xdut.y) v(xdut.ybuf) v(xdut.hold)
 + v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7)
-* Steps of 0.1 ns moved the SFDR by at most 1 dB against 50 ps at the four corners.
-tran 0.1n 2.8u 0 0.1n
-write beat.raw v(out)
+tran $&tstep 2.8u 0 $&tstep
+write beat.raw v(out) v(xdut.y) v(xdut.ybuf) v(xdut.hold)
 
 * trim result with vcal still selected
 meas tran out_trimmed avg v(out) from=1.39u to=1.44u

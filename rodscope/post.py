@@ -14,15 +14,25 @@ CLOCK_PERIOD = 10e-9
 RECORD_START = 1.806e-6
 RECORD_COUNT = 100
 
+# node records, each sampled once a period where the node is valid
+NODE_STARTS = {"y": 1.806e-6, "ybuf": 1.806e-6, "hold": 1.806e-6}
+
 # tracking levels
 TRACK_LEVELS_MV = (150, 250, 350, 450, 550)
 
 
 def beat(folder):
-    waves = measure.read_raw(folder / "beat.raw", ["time", "v(out)"])
+    nodes = {node: f"v(xdut.{node})" for node in NODE_STARTS}
+    waves = measure.read_raw(folder / "beat.raw", ["time", "v(out)", *nodes.values()])
     found = measure.beat(waves["time"], waves["v(out)"], RECORD_START, CLOCK_PERIOD, RECORD_COUNT, TONE_AMPLITUDE)
     np.savetxt(folder / "beat_record.txt", found["record"], fmt="%.7f")
-    return {"sfdr_db": found["sfdr_db"], "gain": found["gain"], "worst_spur_bin": found["worst_bin"]}
+    figures = {"sfdr_db": found["sfdr_db"], "gain": found["gain"], "worst_spur_bin": found["worst_bin"]}
+
+    # limiting stage along the path
+    for node, trace in nodes.items():
+        record = measure.beat(waves["time"], waves[trace], NODE_STARTS[node], CLOCK_PERIOD, RECORD_COUNT, TONE_AMPLITUDE)
+        figures[f"sfdr_{node}_db"] = record["sfdr_db"]
+    return figures
 
 
 def track(folder):
