@@ -1,0 +1,38 @@
+"""Record table tests"""
+
+import pytest
+
+from rodscope import report
+
+
+def make_run(top, run, run_log, post_log=None):
+    folder = top / "spec" / "beat" / run
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(run_log)
+    if post_log is not None:
+        (folder / "post.log").write_text(post_log)
+
+
+def test_figures_from_both_logs(tmp_path):
+    print("figures from ngspice echo lines and the post script")
+    make_run(tmp_path, "ss_cold", "Doing analysis\ntrim_error_mv = 2.4\nv(out) = 9.0e-01\n", "sfdr_db = 47.25\ngain = 0.851\n")
+    make_run(tmp_path, "tt", "trim_error_mv = 0.63\n", "sfdr_db = 55.1\ngain = 8.53e-01\n")
+    found = report.runs(tmp_path, "beat")
+    assert found["ss_cold"] == {"trim_error_mv": 2.4, "sfdr_db": 47.25, "gain": 0.851}
+    assert found["tt"]["gain"] == pytest.approx(0.853)
+    lines = report.table(found, ["sfdr_db", "gain"])
+    assert lines[2] == "| ss_cold | 47.25 | 0.851 |"
+
+
+def test_missing_figure_fails(tmp_path):
+    make_run(tmp_path, "tt", "trim_error_mv = 0.63\n", "sfdr_db = garbled\n")
+    with pytest.raises(report.ReportError, match="printed no sfdr_db"):
+        report.table(report.runs(tmp_path, "beat"), ["sfdr_db"])
+
+
+def test_missing_runs_fail(tmp_path):
+    with pytest.raises(report.ReportError, match="no runs"):
+        report.runs(tmp_path, "beat")
+    (tmp_path / "spec" / "beat" / "tt").mkdir(parents=True)
+    with pytest.raises(report.ReportError, match="no run logs"):
+        report.runs(tmp_path, "beat")
