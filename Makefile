@@ -3,7 +3,7 @@
 CONFIG := signoff/rodscope.toml
 VVP := build/rtl/trim_search.vvp
 
-.PHONY: all deps beat rtl test pytest signoff clean node-table mismatch crossings step-check
+.PHONY: all deps beat rtl test pytest signoff clean node-table mismatch crossings step-check layout layout-png
 
 all: beat
 
@@ -68,6 +68,20 @@ step-check: deps rtl
 	$(REPORT) build/records/step_check beat sfdr_db,sfdr_hold_db,gain \
 		--command "make step-check" --source "$(SOURCE)" > build/records/step_check.md
 	cp build/records/step_check.md doc/records/
+
+# drawn core GDS from the kit's generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/input_sampler.gds build/layout/source_follower.gds
+PYTHON_EXE ?= python3
+
+layout:
+	rm -f $(LAYOUT_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw_core.tcl < /dev/null
+	for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "$$gds was not written"; exit 1; }; done
+
+# picture of the drawn core for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_core.py build/layout doc/core_layout.png
 
 clean:
 	rm -rf build

@@ -29,9 +29,4 @@ XC1_5 y x sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XC1_6 y x sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XC1_7 y x sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XC1_8 y x sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
-* wire and plate loads
-Cw_a a vss 8f
-Cw_x x vss 16f $ met3 bottom plate over substrate and the switch wiring
-Cw_y y vss 4f $ capm top plate and the short run to the follower gate
 .ends input_sampler

@@ -32,11 +32,4 @@ XMFOL9 vss y ybuf ybuf sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=
 XMFOL10 vss y ybuf ybuf sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ matched unit
 XMFOL11 vss y ybuf ybuf sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ matched unit
 XMFOL12 vss y ybuf ybuf sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ matched unit
-
-* Wire loads
-Ccw_ybuf ybuf vss 15f
-Ccw_y y vss 2f
-Ccw_ibias ibias vss 5f
-Ccw_source_gate source_gate vss 10f
-
 .ends source_follower
