@@ -1,6 +1,7 @@
 # rodscope build and checks
 
 CONFIG := signoff/rodscope.toml
+CORE_CONFIG := signoff/rodscope_core.toml
 VVP := build/rtl/trim_search.vvp
 
 .PHONY: all deps beat rtl test pytest signoff clean node-table mismatch crossings step-check layout layout-png
@@ -12,7 +13,7 @@ deps:
 	python3 -m pip install -q -r requirements.txt
 
 # typical beat run
-beat: deps rtl
+beat: deps rtl layout
 	signoff sim $(CONFIG) beat --corner tt
 
 # trim logic for ngspice's Icarus co-simulation
@@ -28,8 +29,12 @@ test: pytest signoff
 pytest: deps
 	python3 -m pytest -q tests
 
-signoff: deps rtl
-	signoff run $(CONFIG)
+# drawn core first, then the whole chain with the core extracted
+signoff: deps rtl layout
+	status=0; \
+	signoff run $(CORE_CONFIG) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
+	exit $$status
 
 # recorded runs outside CI
 CORNERS := tt,ss_cold,ss_hot,ff_hot
@@ -39,19 +44,19 @@ STEP_CORNER := ss_cold
 SOURCE := schematic blocks with the core as listed in $(CONFIG)
 REPORT := python3 -m rodscope.report
 
-node-table: deps rtl
+node-table: deps rtl layout
 	signoff sim $(CONFIG) beat --corner $(CORNERS) -j 4 --out build/records/node_table
 	$(REPORT) build/records/node_table beat sfdr_y_db,sfdr_ybuf_db,sfdr_hold_db,sfdr_db,gain \
 		--command "make node-table" --source "$(SOURCE)" > build/records/node_table.md
 	cp build/records/node_table.md doc/records/
 
-mismatch: deps rtl
+mismatch: deps rtl layout
 	signoff sim $(CONFIG) trim --corner ss_cold,ff_hot --samples 20 -j 8 --out build/records/mismatch
 	$(REPORT) build/records/mismatch trim offset_mv,error_mv,final_code \
 		--command "make mismatch" --source "$(SOURCE)" > build/records/mismatch.md
 	cp build/records/mismatch.md doc/records/
 
-crossings: deps rtl
+crossings: deps rtl layout
 	mkdir -p build/records/crossings
 	for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --out build/records/crossings/$$bench \
@@ -63,7 +68,7 @@ crossings: deps rtl
 	  done; } > build/records/crossings.md
 	cp build/records/crossings.md doc/records/
 
-step-check: deps rtl
+step-check: deps rtl layout
 	signoff sim $(CONFIG) beat --corner $(STEP_CORNER) --at step=0.1n,50p -j 2 --out build/records/step_check
 	$(REPORT) build/records/step_check beat sfdr_db,sfdr_hold_db,gain \
 		--command "make step-check" --source "$(SOURCE)" > build/records/step_check.md
