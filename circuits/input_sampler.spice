@@ -2,7 +2,7 @@
 .subckt input_sampler vin vcal cal_sel cal_sel_b phi1 phi1_b phi1e phi2 phi2_b vhold y vdd vss
 
 * signal leg of the mux
-XMSN vin cal_sel_b a vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 ad=37.12 as=37.12 pd=256.6 ps=256.6 nf=1 $ carries the tone, sized with M1 for the 15 ohm change budget at ss
+XMSN vin cal_sel_b a vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 ad=46.40 as=46.40 pd=320.58 ps=320.58 nf=1 $ carries the tone, sized with M1 for the resistance change at ss
 XMSP vin cal_sel a vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6 nf=1 $ flattens the top of the range only, little help below 0.4 V
 
 * calibration leg of the mux
@@ -10,8 +10,8 @@ XMCN vcal cal_sel a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 p
 XMCP vcal cal_sel_b a vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6 nf=1
 
 * input switch and its dummy
-XM1 a phi1 x vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 ad=46.4 as=46.4 pd=320.6 ps=320.6 nf=1 $ lvt for overdrive at 0.55 V, 160 um with the mux for 15 ohm change at ss
-XMD x phi1_b x vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6 nf=1 $ half of M1 takes back the charge M1 dumps on x
+XM1 a phi1 x vss sky130_fd_pr__nfet_01v8_lvt w=192 l=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58 nf=1 $ lvt for overdrive at 0.55 V, 192 um with the mux for a 12 ohm change at ss_hot
+XMD x phi1_b x vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58 nf=1 $ half of M1 takes back the charge M1 dumps on x
 
 * bottom-plate switch
 XM2 y phi1e vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 nf=1 $ about 25 ohm in series with C1, little junction on y

@@ -1,12 +1,12 @@
 # rodscope core layout
 
 # Device sizes as total width, length and fingers (um)
-set signal_nmos {128 0.15 16}
+set signal_nmos {160 0.15 20}
 set signal_pmos {80 0.35 10}
 set cal_nmos {4 0.15 1}
 set cal_pmos {4 0.35 1}
-set input_switch {160 0.15 20}
-set input_dummy {80 0.15 10}
+set input_switch {192 0.15 24}
+set input_dummy {96 0.15 12}
 set plate_switch {16 0.15 2}
 set hold_nmos {10 0.15 2}
 set hold_pmos {10 0.35 2}
