@@ -13,10 +13,10 @@ Rsource source vin 200
 
 .control
 set num_threads=1
-save v(out) v(vtarget) v(done) v(vdd) v(xdut.vhold) i(vdd) v(xdut.y) v(xdut.ybuf) v(xdut.hold)
+save v(out) v(vtarget) v(done) v(vdd) v(xdut.vhold) i(vdd) v(xdut.y) v(xdut.ybuf) v(xdut.hold) v(xdut.phi1) v(xdut.phi2e)
 + v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7)
 tran $&tstep 2.8u 0 $&tstep
-write beat.raw v(out) v(xdut.y) v(xdut.ybuf) v(xdut.hold)
+write beat.raw v(out) v(xdut.y) v(xdut.ybuf) v(xdut.hold) v(xdut.phi1) v(xdut.phi2e)
 
 * trim result with vcal still selected
 meas tran out_trimmed avg v(out) from=1.39u to=1.44u

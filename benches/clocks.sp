@@ -1,95 +1,201 @@
-clock phase timing into the sampler gate loads
+rodscope clock phases into the sampler loads
 
-* Supplies
+* Supplies, levels and bias
 Vdd vdd 0 {vdd}
-Vsignal signal 0 0.35
-Vhold_level hold_level 0 0.9
-Vbuffer_level buffer_level 0 1.05
+Vdd_clock vdd_clock 0 {vdd}
+Vtarget target 0 0.9
+Rtarget target vtarget 1k
+Vcal cal 0 0.35
+Rcal cal vcal 50
+Vsource source 0 dc 0.35
+Rsource source vin 200
+* The calibration leg is selected: it is the narrower leg of the mux, and x
+* must settle to the vcal pin in the track phase
+Vselect cal_sel 0 {vdd}
+Vselect_b cal_sel_b 0 0
 
 * Sample clock through its source resistance
-Vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
-Rclk clk_src clk 50
-Cclk clk 0 5f
+Vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+Rclock clock_source clk 50
+Cclock clk 0 5f
 
-Xclocks clk phi1 phi1_b phi1e phi2 phi2_b phi2e phi2e_b vdd 0 clock_generator
+* Clock generator on its own supply
+Xclocks clk phi1 phi1_b phi1e phi2 phi2_b phi2e phi2e_b vdd_clock 0 clock_generator
 
-* Input switch and its dummy
-XM1 signal phi1 signal 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6 nf=1
-XMD signal phi1_b signal 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 nf=1
+* Signal path as the clock load
+Xbias vtarget vhold ibias_sf ibias_amp ibias_dac ibias_cmp vdd 0 bias_reference
+Xsampler vin vcal cal_sel cal_sel_b phi1 phi1_b phi1e phi2 phi2_b vhold y vdd 0 input_sampler
+Xfollower y ybuf ibias_sf ibias_sf_gate vdd 0 source_follower
+Xfollower_filter ibias_sf ibias_sf_gate vdd 0 gate_filter
+Xhold ybuf hold phi2e phi2e_b vdd 0 output_sampler
+Xamp hold inm out ibias_amp ibias_amp_sink vdd 0 output_amplifier
+Xamp_filter ibias_amp ibias_amp_sink 0 0 gate_filter
+Cout out 0 2p
+Rdac_bias ibias_dac 0 1
+Rcmp_bias ibias_cmp 0 1
 
-* Bottom-plate switch
-XM2 0 phi1e 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 nf=1
+* Clock wire loads of the top level
+Cw_phi1 phi1 0 15f
+Cw_phi1_b phi1_b 0 15f
+Cw_phi1e phi1e 0 15f
+Cw_phi2 phi2 0 15f
+Cw_phi2_b phi2_b 0 15f
+Cw_phi2e phi2e 0 12f
+Cw_phi2e_b phi2e_b 0 12f
 
-* Hold transmission gate
-XM3N hold_level phi2 hold_level 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
-XM3P hold_level phi2_b hold_level vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
-
-* Second track-and-hold gate and its dummies
-XMTN buffer_level phi2e buffer_level 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6 nf=1
-XMTP buffer_level phi2e_b buffer_level vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6 nf=1
-XMDN buffer_level phi2e_b buffer_level 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6 nf=1
-XMDP buffer_level phi2e buffer_level vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6 nf=1
+* Static copy for the time constant into C2
+* The plate source sets ybuf, so the follower's output resistance is in the
+* path as it is in the hold phase.
+Vhigh high 0 {vdd}
+Vlow low 0 0
+Vplate plate 0 dc 0.4 ac 1
+Xbias_tau vtarget vhold_tau ibias_sf_tau ibias_amp_tau ibias_dac_tau ibias_cmp_tau vdd 0 bias_reference
+Xfollower_tau plate ybuf_tau ibias_sf_tau ibias_sf_tau_gate vdd 0 source_follower
+Xfollower_tau_filter ibias_sf_tau ibias_sf_tau_gate vdd 0 gate_filter
+Xhold_tau ybuf_tau hold_tau high low vdd 0 output_sampler
+Xamp_tau hold_tau inm_tau out_tau ibias_amp_tau ibias_amp_tau_sink vdd 0 output_amplifier
+Xamp_tau_filter ibias_amp_tau ibias_amp_tau_sink 0 0 gate_filter
+Cout_tau out_tau 0 2p
+Rdac_tau_bias ibias_dac_tau 0 1
+Rcmp_tau_bias ibias_cmp_tau 0 1
 
 .control
 set num_threads=1
-save vdd phi1 phi1_b phi1e phi2 phi2_b phi2e phi2e_b i(vdd)
-tran 5p 50n
+save vdd_clock clk phi1 phi1_b phi1e phi2 phi2_b phi2e phi2e_b i(vdd_clock) plate ybuf_tau hold_tau v(xsampler.x) vcal
+tran 5p 52n
 
 * Set thresholds from the supply
-let supply = v(vdd)[0]
+let supply = v(vdd_clock)[0]
 let half = supply/2
 let low = 0.1*supply
 let high = 0.9*supply
 
-* Find edges from 30 ns, with clk low
-meas tran phi2_fall when v(phi2)=$&half fall=1 td=30n
-meas tran phi2_b_rise when v(phi2_b)=$&half rise=1 td=30n
-meas tran phi1_rise when v(phi1)=$&half rise=1 td=30n
-meas tran phi1e_fall when v(phi1e)=$&half fall=1 td=30n
-meas tran phi1_fall when v(phi1)=$&half fall=1 td=30n
-meas tran phi2_rise when v(phi2)=$&half rise=1 td=30n
-meas tran phi2_b_fall when v(phi2_b)=$&half fall=1 td=30n
-meas tran phi2e_rise when v(phi2e)=$&half rise=1 td=$&phi2_rise
-meas tran phi2e_fall when v(phi2e)=$&half fall=1 td=30n
-meas tran phi2e_b_rise when v(phi2e_b)=$&half rise=1 td=30n
-meas tran phi2_fall_next when v(phi2)=$&half fall=2 td=30n
+* Anchor on the sampling edge after 30 ns
+meas tran start when v(phi1e)=$&half fall=1 td=30n
+let before = start - 3n
+let later = start + 2n
+let finish = start + 10n
+meas tran phi1_fall when v(phi1)=$&half fall=1 td=$&start
+meas tran phi1_b_rise when v(phi1_b)=$&half rise=1 td=$&before
+meas tran phi2_rise when v(phi2)=$&half rise=1 td=$&before
+meas tran phi2_b_fall when v(phi2_b)=$&half fall=1 td=$&before
+meas tran phi2e_rise when v(phi2e)=$&half rise=1 td=$&start
+meas tran phi2e_b_fall when v(phi2e_b)=$&half fall=1 td=$&start
+meas tran phi2e_fall when v(phi2e)=$&half fall=1 td=$&later
+meas tran phi2e_b_rise when v(phi2e_b)=$&half rise=1 td=$&later
+meas tran phi2_fall when v(phi2)=$&half fall=1 td=$&later
+meas tran phi2_b_rise when v(phi2_b)=$&half rise=1 td=$&later
+meas tran phi1e_rise when v(phi1e)=$&half rise=1 td=$&later
+meas tran phi1_rise when v(phi1)=$&half rise=1 td=$&later
+meas tran next_start when v(phi1e)=$&half fall=1 td=$&later
+meas tran next_phi1_fall when v(phi1)=$&half fall=1 td=$&later
 
-* Measure 10 to 90 percent edges
-meas tran phi1_tr trig v(phi1) val=$&low rise=1 td=30n targ v(phi1) val=$&high rise=1 td=30n
-meas tran phi1_tf trig v(phi1) val=$&high fall=1 td=30n targ v(phi1) val=$&low fall=1 td=30n
-meas tran phi1e_tr trig v(phi1e) val=$&low rise=1 td=30n targ v(phi1e) val=$&high rise=1 td=30n
-meas tran phi1e_tf trig v(phi1e) val=$&high fall=1 td=30n targ v(phi1e) val=$&low fall=1 td=30n
-meas tran phi2_tr trig v(phi2) val=$&low rise=1 td=30n targ v(phi2) val=$&high rise=1 td=30n
-meas tran phi2_tf trig v(phi2) val=$&high fall=1 td=30n targ v(phi2) val=$&low fall=1 td=30n
-meas tran phi2_b_tr trig v(phi2_b) val=$&low rise=1 td=30n targ v(phi2_b) val=$&high rise=1 td=30n
-meas tran phi2_b_tf trig v(phi2_b) val=$&high fall=1 td=30n targ v(phi2_b) val=$&low fall=1 td=30n
-meas tran phi2e_tr trig v(phi2e) val=$&low rise=1 td=30n targ v(phi2e) val=$&high rise=1 td=30n
-meas tran phi2e_tf trig v(phi2e) val=$&high fall=1 td=30n targ v(phi2e) val=$&low fall=1 td=30n
-meas tran phi2e_b_tr trig v(phi2e_b) val=$&low rise=1 td=30n targ v(phi2e_b) val=$&high rise=1 td=30n
-meas tran phi2e_b_tf trig v(phi2e_b) val=$&high fall=1 td=30n targ v(phi2e_b) val=$&low fall=1 td=30n
+* Measure 10 to 90 percent edges in the same period
+meas tran phi1_tr trig v(phi1) val=$&low rise=1 td=$&later targ v(phi1) val=$&high rise=1 td=$&later
+meas tran phi1_tf trig v(phi1) val=$&high fall=1 td=$&start targ v(phi1) val=$&low fall=1 td=$&start
+meas tran phi1e_tr trig v(phi1e) val=$&low rise=1 td=$&later targ v(phi1e) val=$&high rise=1 td=$&later
+meas tran phi1e_tf trig v(phi1e) val=$&high fall=1 td=$&before targ v(phi1e) val=$&low fall=1 td=$&before
+meas tran phi2_tr trig v(phi2) val=$&low rise=1 td=$&before targ v(phi2) val=$&high rise=1 td=$&before
+meas tran phi2_tf trig v(phi2) val=$&high fall=1 td=$&later targ v(phi2) val=$&low fall=1 td=$&later
+meas tran phi2_b_tr trig v(phi2_b) val=$&low rise=1 td=$&later targ v(phi2_b) val=$&high rise=1 td=$&later
+meas tran phi2_b_tf trig v(phi2_b) val=$&high fall=1 td=$&before targ v(phi2_b) val=$&low fall=1 td=$&before
+meas tran phi2e_tr trig v(phi2e) val=$&low rise=1 td=$&start targ v(phi2e) val=$&high rise=1 td=$&start
+meas tran phi2e_tf trig v(phi2e) val=$&high fall=1 td=$&later targ v(phi2e) val=$&low fall=1 td=$&later
+meas tran phi2e_b_tr trig v(phi2e_b) val=$&low rise=1 td=$&later targ v(phi2e_b) val=$&high rise=1 td=$&later
+meas tran phi2e_b_tf trig v(phi2e_b) val=$&high fall=1 td=$&start targ v(phi2e_b) val=$&low fall=1 td=$&start
 
-* Average supply current over two periods
-meas tran supply_current avg i(vdd) from=30n to=50n
+* Calibration leg: x against the vcal pin 0.2 ns before phi1e's mid-point,
+* two periods. The reading comes before the edge itself kicks y and x through
+* C1, and x settles further until M2 opens, so the figure is an upper bound.
+let settle_first = start - 0.2n
+let settle_next = next_start - 0.2n
+meas tran plate_first find v(xsampler.x) at=$&settle_first
+meas tran pin_first find v(vcal) at=$&settle_first
+meas tran plate_next find v(xsampler.x) at=$&settle_next
+meas tran pin_next find v(vcal) at=$&settle_next
+let cal_settle_mv = 1000*max(abs(plate_first - pin_first), abs(plate_next - pin_next))
 
-* Take the worst of both directions, with phi2_b counted as phase 2
-let gap = min(min(phi2_rise - phi1_fall, phi2_b_fall - phi1_fall), min(phi1_rise - phi2_fall, phi1_rise - phi2_b_rise))
-let gap_ns = gap*1e9
-let early_ps = (phi1_fall - phi1e_fall)*1e12
+* Average clock supply current over two periods
+meas tran clock_current avg i(vdd_clock) from=30n to=50n
+
+* Work out the budget lines
+let period_ns = (next_start - start)*1e9
+let phi1_high_ns = (next_phi1_fall - phi1_rise)*1e9
+let early_ps = (phi1_fall - start)*1e12
+let gap_track_ns = (min(phi2_rise, phi2_b_fall) - phi1_fall)*1e9
+let gap_hold_ns = (phi1_rise - max(phi2_fall, phi2_b_rise))*1e9
+let gap_ns = min(gap_track_ns, gap_hold_ns)
+let phi2_high_ns = (phi2_fall - phi2_rise)*1e9
 let phi2e_delay_ns = (phi2e_rise - phi2_rise)*1e9
+let phi2e_b_delay_ns = (phi2e_b_fall - phi2_rise)*1e9
+let phi2e_high_ns = (phi2e_fall - phi2e_rise)*1e9
 let phi2e_early_ps = min(phi2_fall - phi2e_fall, phi2_fall - phi2e_b_rise)*1e12
-let phi1_high_ns = (phi1_fall - phi1_rise)*1e9
-let phi2_high_ns = (phi2_fall_next - phi2_rise)*1e9
+let phi2e_b_early_ps = (phi2_b_rise - phi2e_b_rise)*1e12
+let dummy_skew_ps = (phi1_b_rise - phi1_fall)*1e12
+let phi2e_skew_ps = (phi2e_b_rise - phi2e_fall)*1e12
+let phi2e_open_skew_ps = (phi2e_b_fall - phi2e_rise)*1e12
 let edge_ps = max(max(max(phi1_tr, phi1_tf), max(phi1e_tr, phi1e_tf)), max(max(phi2_tr, phi2_tf), max(phi2_b_tr, phi2_b_tf)))
 let edge_ps = max(edge_ps, max(max(phi2e_tr, phi2e_tf), max(phi2e_b_tr, phi2e_b_tf)))*1e12
-let power_uw = -supply_current*supply*1e6
+let phi1e_fall_ps = phi1e_tf*1e12
+let clock_power_uw = -clock_current*supply*1e6
 
-echo "gap_ns = $&gap_ns"
-echo "early_ps = $&early_ps"
-echo "phi2e_delay_ns = $&phi2e_delay_ns"
-echo "phi2e_early_ps = $&phi2e_early_ps"
+echo "period_ns = $&period_ns"
 echo "phi1_high_ns = $&phi1_high_ns"
+echo "early_ps = $&early_ps"
+echo "gap_track_ns = $&gap_track_ns"
+echo "gap_hold_ns = $&gap_hold_ns"
+echo "gap_ns = $&gap_ns"
 echo "phi2_high_ns = $&phi2_high_ns"
+echo "phi2e_delay_ns = $&phi2e_delay_ns"
+echo "phi2e_b_delay_ns = $&phi2e_b_delay_ns"
+echo "phi2e_high_ns = $&phi2e_high_ns"
+echo "phi2e_early_ps = $&phi2e_early_ps"
+echo "phi2e_b_early_ps = $&phi2e_b_early_ps"
+echo "dummy_skew_ps = $&dummy_skew_ps"
+echo "phi2e_skew_ps = $&phi2e_skew_ps"
+echo "phi2e_open_skew_ps = $&phi2e_open_skew_ps"
+echo "phi1e_fall_ps = $&phi1e_fall_ps"
 echo "edge_ps = $&edge_ps"
-echo "power_uw = $&power_uw"
+echo "clock_power_uw = $&clock_power_uw"
+echo "cal_settle_mv = $&cal_settle_mv"
+set window = "$&phi2e_high_ns"
+
+* Sweep the gate level over the amplifier window
+* Two operating points bring ybuf to each level, then the -3 dB frequency of
+* the plate-to-hold response gives the time constant.
+set tau_worst = 0
+set tau_level = 0
+foreach millivolts 850 900 950 1000 1050 1100 1150 1200 1250
+  let target_level = $millivolts / 1000
+  set target = "$&target_level"
+  let guess = $target - 0.6
+  set guess_value = "$&guess"
+  alter vplate dc = $guess_value
+  op
+  let guess = $guess_value + $target - v(ybuf_tau)
+  set guess_value = "$&guess"
+  alter vplate dc = $guess_value
+  op
+  let guess = $guess_value + $target - v(ybuf_tau)
+  set guess_value = "$&guess"
+  alter vplate dc = $guess_value
+  ac dec 100 1meg 20g
+  let response = mag(v(hold_tau)/v(plate))
+  let corner_gain = response[0] * 0.70710678
+  meas ac corner_hz when response=$&corner_gain fall=1
+  let tau_ns = 1e9 / (2 * pi * corner_hz)
+  echo "tau_ns_$millivolts = $&tau_ns"
+  if tau_ns > $tau_worst
+    set tau_worst = "$&tau_ns"
+    set tau_level = $target
+  end
+end
+
+let tau_c2_ns = $tau_worst
+let worst_level_v = $tau_level
+let settling_ratio = $window / tau_c2_ns
+echo "tau_c2_ns = $&tau_c2_ns"
+echo "worst_level_v = $&worst_level_v"
+echo "settling_ratio = $&settling_ratio"
 .endc
 .end

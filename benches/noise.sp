@@ -6,13 +6,13 @@ Vdd vdd 0 {vdd}
 Vtarget target 0 0.9
 Rtarget target vtarget 1k
 Vcal cal 0 0.35
-Rcal cal vcal 1k
+Rcal cal vcal 50
 Vsource source 0 dc 0.35 ac 1
 Rsource source vin 200
 Vhigh high 0 {vdd}
 Vlow low 0 0
 
-* reference shared by the three copies
+* reference shared by the copies
 Xbias vtarget vhold ibias_sf ibias_amp ibias_dac ibias_cmp vdd 0 bias_reference
 Rcmp_bias ibias_cmp 0 1
 
@@ -25,47 +25,115 @@ Xhold1 ybuf1 hold1 low high vdd 0 output_sampler
 Chold1 hold1 0 30f
 
 * copy 2, second track-and-hold tracking the held plate
-* The 1 Tohm path sets the floating plate's dc level, and its noise lies below 1 Hz.
-Vplate plate_level 0 0.4
-Rplate plate_level y2 1t
-Xsampler2 vin vcal low high low high low high low vhold y2 vdd 0 input_sampler
+* The inductor puts the floating plate at its held level for vin = 0.35 V
+* and is open above 100 Hz. A resistor loses to the plate's leakage, which
+* left the follower 0.3 to 0.4 V off its level at 27 and 105 C.
+Bplate plate_level 0 v = 0.95*(v(vhold) - 0.35)
+Lplate plate_level y2 100meg
+Vvhold_probe vhold vhold2 dc 0 ac 0
+* M2's gate sits 0.3 V under ground here: its off-state leakage would charge
+* the floating plate for the seconds of a static copy, where the real plate
+* holds for a few ns, and the extracted cell gives M2 no name to subtract.
+Vbelow below 0 -0.3
+Xsampler2 vin vcal low high low high below high low vhold2 y2 vdd 0 input_sampler
 Xfollower2 y2 ybuf2 ibias_sf ibias_sf_gate vdd 0 source_follower
 Xfollower2_filter ibias_sf ibias_sf_gate vdd 0 gate_filter
 Xhold2 ybuf2 hold2 high low vdd 0 output_sampler
 Chold2 hold2 0 30f
 
 * copy 3, amplifier, feedback and DAC at full code while C2 holds
-Xhold3 ybuf2 hold3 low high vdd 0 output_sampler
+* Hold the input at the held level through an inductor and keep it quiet
+* with 10 nF. The held sample's own noise is in the hold term, and an off
+* switch into a lone C2 would integrate its leakage noise for seconds.
+Lheld ybuf2 hold3 100meg
+Cheld hold3 0 10n
 Xamp3 hold3 inm3 out3 ibias_amp ibias_amp_sink vdd 0 output_amplifier
 Xamp3_filter ibias_amp ibias_amp_sink 0 0 gate_filter
 Xdac3 inm3 high high high high high high high high vtarget ibias_dac ibias_dac_sinkref ibias_dac_sink vdd 0 trim_dac
 Xdac3_filter ibias_dac_sinkref ibias_dac_sink 0 0 gate_filter
 Cload3 out3 0 2p
 
+* copy 4, C2 charged through a resistor, for kT/C2
+Vlevel4 level4 0 1.05
+Rcharge4 level4 hold4 10k
+Xhold4 level4 hold4 low high vdd 0 output_sampler
+Chold4 hold4 0 30f
+
 .control
 set num_threads=1
 
 * plate charge frozen when the bottom plate opens
-noise v(y1) vsource dec 10 1k 1t
+noise v(xsampler1.x,y1) vsource dec 10 1k 1t
 setplot noise2
-let plate_uv = onoise_total * 1e6
-echo "plate_uv = $&plate_uv"
-set plate = "$&plate_uv"
+let plate_raw = onoise_total
 
 * held plate, follower and switch noise that C2 samples
-noise v(hold2) vsource dec 10 1k 1t
+noise v(hold2) vsource dec 10 1k 1t 1
 setplot noise4
-let hold_uv = onoise_total * 1e6
-echo "hold_uv = $&hold_uv"
-set hold = "$&hold_uv"
+let hold_total = onoise_total
+
+let hold_power = hold_total^2
+
+* Sum the reference and vhold loop, all but the follower's mirror
+let vhold_power = onoise_total_rtarget^2
+foreach device xcore.xmp1 xcore.xmp2 xcore.xms1 xamplifier.xm3 xamplifier.xm4 xreplica.xmr1 xreplica.xmr2 xreplica.xmr3 xreplica.xmr4 xreplica.xmf1 xreplica.xmf2 xreplica.xmf3 xreplica.xmf4 xmo2 xmo3 xmo4
+  set name = "onoise_total.m.xbias.$device"
+  let vhold_power = vhold_power + {$name}.msky130_fd_pr__pfet_01v8_lvt^2
+end
+foreach device xcore.xmn1 xcore.xmn2 xcore.xmn3 xcore.xmn4 xcore.xmn5 xcore.xms2 xcore.xms3 xamplifier.xm5 xamplifier.xm6 xamplifier.xm7 xamplifier.xm8 xamplifier.xm9 xamplifier.xm11 xamplifier.xm12 xamplifier.xm13 xamplifier.xm14 xamplifier.xm15 xamplifier.xm16 xamplifier.xm17 xamplifier.xm18 xamplifier.xm19 xamplifier.xm20 xamplifier.xm21
+  set name = "onoise_total.m.xbias.$device"
+  let vhold_power = vhold_power + {$name}.msky130_fd_pr__nfet_01v8^2
+end
+foreach device xamplifier.xm1 xamplifier.xm2 xamplifier.xm10
+  set name = "onoise_total.m.xbias.$device"
+  let vhold_power = vhold_power + {$name}.msky130_fd_pr__nfet_01v8_lvt^2
+end
+foreach device xcore.xrs xreplica.xra1 xreplica.xra2 xreplica.xra3 xreplica.xra4 xreplica.xra5 xreplica.xra6 xreplica.xrb1 xreplica.xrb2 xreplica.xrb3 xreplica.xrb4 xreplica.xri1 xreplica.xri2 xreplica.xri3 xreplica.xri4 xreplica.xri5 xreplica.xri6 xreplica.xrf1 xreplica.xrf2 xreplica.xrf3 xreplica.xrf4 xreplica.xrf5 xreplica.xrf6 xreplica.xrf7 xreplica.xrf8 xreplica.xrf9 xreplica.xrf10 xreplica.xrf11
+  set name = "onoise_total_r.xbias.$device"
+  let vhold_power = vhold_power + {$name}.rbody^2 + {$name}.rhead^2
+end
+
+* Sum the transmission gate with its dummies
+let gate_power = onoise_total.m.xhold2.xmn.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xhold2.xmdn.msky130_fd_pr__nfet_01v8_lvt^2
+let gate_power = gate_power + onoise_total.m.xhold2.xmp.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xhold2.xmdp.msky130_fd_pr__pfet_01v8_lvt^2
+
+* The rest is the follower, its gate filter and bias sink, M3 and the off
+* mux; the extracted sampler's devices have no names to split them by
+let follower_power = hold_power - vhold_power - gate_power
 
 * amplifier, Rf and DAC in hold
 noise v(out3) vsource dec 10 1k 10g
 setplot noise6
-let amplifier_uv = onoise_total * 1e6
-echo "amplifier_uv = $&amplifier_uv"
+let amplifier_total = onoise_total
 
-let estimate_uv = sqrt($plate^2 + $hold^2 + amplifier_uv^2)
+* kT/C of the hold node
+noise v(hold4) vsource dec 10 1k 1t
+setplot noise8
+let ktc2_total = onoise_total
+
+* Refer the plate to the hold node with the gain from vhold, which moves
+* the held plate exactly as a change of its frozen charge does.
+alter @vsource[acmag] = 0
+alter @vvhold_probe[acmag] = 1
+ac lin 1 100k 100k
+let plate_gain = mag(v(hold2))
+
+let plate_uv = 1e6 * noise2.plate_raw * plate_gain
+let hold_uv = 1e6 * sqrt(noise4.hold_power)
+let hold_vhold_uv = 1e6 * sqrt(noise4.vhold_power)
+let hold_follower_uv = 1e6 * sqrt(noise4.follower_power)
+let hold_gate_uv = 1e6 * sqrt(noise4.gate_power)
+let ktc2_uv = 1e6 * noise8.ktc2_total
+let amplifier_uv = 1e6 * noise6.amplifier_total
+let estimate_uv = sqrt(plate_uv^2 + hold_uv^2 + amplifier_uv^2)
+echo "plate_gain = $&plate_gain"
+echo "plate_uv = $&plate_uv"
+echo "hold_uv = $&hold_uv"
+echo "hold_vhold_uv = $&hold_vhold_uv"
+echo "hold_follower_uv = $&hold_follower_uv"
+echo "hold_gate_uv = $&hold_gate_uv"
+echo "ktc2_uv = $&ktc2_uv"
+echo "amplifier_uv = $&amplifier_uv"
 echo "estimate_uv = $&estimate_uv"
 .endc
 .end

@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Vtarget target 0 0.9
 Rtarget target vtarget 1k
 Vcal cal 0 0.35
-Rcal cal vcal 1k
+Rcal cal vcal 50
 Vsource source 0 dc 0.35
 Rsource source vin 200
 

@@ -3,9 +3,10 @@
 * supply
 Vdd vdd 0 {vdd}
 
-* calibration level and trim target
+* calibration level from a 50 ohm source, which C1 loads with about 15 uA
+* each period, and the trim target, which only the comparator loads
 Vcal cal 0 0.35
-Rcal cal vcal 1k
+Rcal cal vcal 50
 Vtarget target 0 0.9
 Rtarget target vtarget 1k
 

@@ -36,6 +36,12 @@ Xfollower_top plate_top ybuf_top ibias_sf_top ibias_sf_top_gate vdd 0 source_fol
 Xfollower_top_filter ibias_sf_top ibias_sf_top_gate vdd 0 gate_filter
 Cload_top ybuf_top 0 350f
 
+* One current-source unit outside the follower cell, on the same gate and at
+* the same drain voltage, so its saturation voltage reads the same with the
+* cell drawn and extracted, where the cell's own devices are renumbered
+Esource_drain source_drain 0 ybuf_top 0 1
+XMsource_copy source_drain ibias_sf_top_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+
 * Load the mirror outputs with diodes
 XDA ibias_amp ibias_amp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XDD ibias_dac ibias_dac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
@@ -46,14 +52,14 @@ XDC2 ibias_cmp_top ibias_cmp_top 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=
 
 .control
 set num_threads=1
-save all @m.xfollower_top.xmsrc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save all @m.xmsource_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * Measure levels and headroom
 op
 let vhold_v = v(vhold_closed)
 let ybuf_centre_v = v(ybuf_mid)
 let ybuf_top_v = v(ybuf_top)
-let source_vdsat = @m.xfollower_top.xmsrc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let source_vdsat = @m.xmsource_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let headroom_margin_mv = 1000*(v(vdd) - 1.25 - source_vdsat)
 let swing_margin_mv = 1000*(v(vdd) - v(ybuf_top) - source_vdsat)
 echo "vhold_v = $&vhold_v"

@@ -32,14 +32,15 @@ Ccw_startup startup vss 2f
 .subckt vhold_amplifier plus minus out gate_n vdd vss
 
 * Input pair
-XM1 mirror plus tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ wide, near weak inversion at 40 uA for a high gm
-XM2 out minus tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ matched
+XM1 mirror plus tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1 $ wide, near weak inversion at 80 uA; its gm sets how far the sampler's charge moves vhold with the beat
+XM2 out minus tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1 $ matched
 
 * Mirror load
-XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ long for output resistance, 40 uA
-XM4 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ matched
+XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ long for output resistance, 80 uA
+XM4 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ matched
 
-* Tail, eight units
+* Tail, sixteen units, 160 uA: the first 80 uA left vhold following the
+* beat by 81 mV per volt of input, 8 % of the gain
 XM5 tail gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ core unit, 10 uA
 XM6 tail gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ core unit
 XM7 tail gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ core unit
@@ -48,6 +49,14 @@ XM9 tail gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 XM11 tail gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ core unit
 XM12 tail gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ core unit
 XM13 tail gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ core unit
+XM14 tail gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ core unit
+XM15 tail gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ core unit
+XM16 tail gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ core unit
+XM17 tail gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ core unit
+XM18 tail gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ core unit
+XM19 tail gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ core unit
+XM20 tail gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ core unit
+XM21 tail gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ core unit
 
 * Start-up clamp
 * Pulls vhold to about vtarget - Vth while the loop slews from zero and is
@@ -67,47 +76,58 @@ Ccw_out out vss 10f
 * near 1.05 V for vin = 0.35 V and a plate gain of 0.95.
 .subckt vhold_replica vhold sum gate_p vdd vss
 
-* Current source
-XMR1 replica gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ core unit, 10 uA, one twelfth of the follower current
+* Current source, four units
+XMR1 replica gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ core unit, 10 uA
+XMR2 replica gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ core unit
+XMR3 replica gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ core unit
+XMR4 replica gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ core unit
 
-* Replica follower
-XMR2 vss replica_gate replica replica sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ one follower unit at the follower current density
+* Replica follower, four units
+* Four units at the follower current density halve the replica's noise
+* voltage and carry the lower-valued input resistor's load.
+XMF1 vss replica_gate replica replica sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ one follower unit
+XMF2 vss replica_gate replica replica sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ one follower unit
+XMF3 vss replica_gate replica replica sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ one follower unit
+XMF4 vss replica_gate replica replica sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ one follower unit
 
 * Gate divider, k = 2/5
-XRA1 vhold upper1 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ 20 kohm unit, low enough that its noise stays under the follower's
-XRA2 upper1 upper2 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRA3 upper2 upper3 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRA4 upper3 upper4 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRA5 upper4 upper5 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRA6 upper5 replica_gate vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRB1 replica_gate lower1 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRB2 lower1 lower2 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRB3 lower2 lower3 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRB4 lower3 vss vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
+XRA1 vhold upper1 vss sky130_fd_pr__res_high_po w=0.7 l=21 $ 10 kohm unit, 100 kohm in all, 8 uA from the amplifier
+XRA2 upper1 upper2 vss sky130_fd_pr__res_high_po w=0.7 l=21 $ unit
+XRA3 upper2 upper3 vss sky130_fd_pr__res_high_po w=0.7 l=21 $ unit
+XRA4 upper3 upper4 vss sky130_fd_pr__res_high_po w=0.7 l=21 $ unit
+XRA5 upper4 upper5 vss sky130_fd_pr__res_high_po w=0.7 l=21 $ unit
+XRA6 upper5 replica_gate vss sky130_fd_pr__res_high_po w=0.7 l=21 $ unit
+XRB1 replica_gate lower1 vss sky130_fd_pr__res_high_po w=0.7 l=21 $ unit
+XRB2 lower1 lower2 vss sky130_fd_pr__res_high_po w=0.7 l=21 $ unit
+XRB3 lower2 lower3 vss sky130_fd_pr__res_high_po w=0.7 l=21 $ unit
+XRB4 lower3 vss vss sky130_fd_pr__res_high_po w=0.7 l=21 $ unit
 
 * Replica input resistor, six units
-XRI1 replica input1 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit, 120 kohm keeps the replica load near 1 uA
-XRI2 input1 input2 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRI3 input2 input3 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRI4 input3 input4 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRI5 input4 input5 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRI6 input5 sum vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
+* The sense resistors see a noise gain near 1.6 up to the loop crossover, so
+* they are 5 kohm units. A divider of the same units would load the
+* amplifier with 16 uA and cost 3 dB of loop gain.
+XRI1 replica input1 vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ 5 kohm unit, 30 kohm keeps the load near 1 uA of the replica's 40 uA
+XRI2 input1 input2 vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ unit
+XRI3 input2 input3 vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ unit
+XRI4 input3 input4 vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ unit
+XRI5 input4 input5 vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ unit
+XRI6 input5 sum vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ unit
 
 * Feedback resistor, eleven units
-XRF1 vhold feedback1 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit, 11/6 of the input resistor
-XRF2 feedback1 feedback2 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRF3 feedback2 feedback3 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRF4 feedback3 feedback4 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRF5 feedback4 feedback5 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRF6 feedback5 feedback6 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRF7 feedback6 feedback7 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRF8 feedback7 feedback8 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRF9 feedback8 feedback9 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRF10 feedback9 feedback10 vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
-XRF11 feedback10 sum vss sky130_fd_pr__res_high_po w=0.7 l=42 $ unit
+XRF1 vhold feedback1 vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ unit, 11/6 of the input resistor
+XRF2 feedback1 feedback2 vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ unit
+XRF3 feedback2 feedback3 vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ unit
+XRF4 feedback3 feedback4 vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ unit
+XRF5 feedback4 feedback5 vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ unit
+XRF6 feedback5 feedback6 vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ unit
+XRF7 feedback6 feedback7 vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ unit
+XRF8 feedback7 feedback8 vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ unit
+XRF9 feedback8 feedback9 vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ unit
+XRF10 feedback9 feedback10 vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ unit
+XRF11 feedback10 sum vss sky130_fd_pr__res_high_po w=0.7 l=10.5 $ unit
 
 * Wire loads
-Ccw_replica replica vss 5f
+Ccw_replica replica vss 8f
 Ccw_replica_gate replica_gate vss 5f
 Ccw_sum sum vss 5f
 

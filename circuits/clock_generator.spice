@@ -2,60 +2,75 @@
 .subckt clock_generator clk phi1 phi1_b phi1e phi2 phi2_b phi2e phi2e_b vdd vss
 
 * Input buffer
-Xin_a clk vss vss vdd vdd clk_n sky130_fd_sc_hd__inv_2 $ small load on the clock pin
-Xin_b clk_n vss vss vdd vdd clk_p sky130_fd_sc_hd__inv_2
+Xclk_n clk vss vss vdd vdd clk_n sky130_fd_sc_hd__inv_4
+
+* Sampling edge
+* The falling clock edge opens M2 two gates after the pin, and every gate
+* added here adds its own jitter to the sampling instant.
+Xphi1e clk_n phi2 vss vss vdd vdd phi1e sky130_fd_sc_hd__nor2_8 $ M2 gate and wire about 55 fF
 
 * Phase 1 gate
-* phi1 waits for phi2 low and phi2_b high, so the hold pmos is off before M1 closes.
-Xgate1 clk_p phi2_n phi2_b vss vss vdd vdd gate1 sky130_fd_sc_hd__nand3_4 $ drives the phi1e driver and the phi1 chain
+* Three inverters hold the fall of phi1 back behind phi1e, while its rise
+* follows the fall of phi2 through three gates.
+Xclk_d1 clk_n vss vss vdd vdd clk_d1 sky130_fd_sc_hd__inv_1
+Xclk_d2 clk_d1 vss vss vdd vdd clk_d2 sky130_fd_sc_hd__inv_1
+Xclk_d3 clk_d2 vss vss vdd vdd clk_d3 sky130_fd_sc_hd__inv_2
+Xphi2_n phi2 vss vss vdd vdd phi2_n sky130_fd_sc_hd__inv_2
+Xgate1 clk_d3 phi2_n vss vss vdd vdd gate1 sky130_fd_sc_hd__nand2_4
 
-* Early tap for the bottom-plate switch
-* phi1e falls one stage after gate1 while phi1 falls five stages after it.
-Xphi1e gate1 vss vss vdd vdd phi1e sky130_fd_sc_hd__inv_8 $ M2 gate about 30 fF, edge under 150 ps at ss_cold
+* Phase 1 drivers
+Xphi1_1 gate1 vss vss vdd vdd phi1 sky130_fd_sc_hd__inv_16 $ M1 gate about 350 fF
+Xphi1_2 gate1 vss vss vdd vdd phi1 sky130_fd_sc_hd__inv_16
+Xphi1_3 gate1 vss vss vdd vdd phi1 sky130_fd_sc_hd__inv_16
+Xphi1_b clk_d3 phi2_n vss vss vdd vdd phi1_b sky130_fd_sc_hd__nand2_4 $ dummy gate about 170 fF, edge lands on phi1's
 
-* Phase 1 chain
-Xp1_a gate1 vss vss vdd vdd p1_a sky130_fd_sc_hd__inv_1 $ delay stages that hold phi1 back behind phi1e
-Xp1_b p1_a vss vss vdd vdd p1_b sky130_fd_sc_hd__inv_2
-Xp1_c p1_b vss vss vdd vdd p1_c sky130_fd_sc_hd__inv_4
-Xp1_d p1_c vss vss vdd vdd p1_d sky130_fd_sc_hd__inv_8 $ fanout four into the final drivers
-Xphi1_1 p1_d vss vss vdd vdd phi1 sky130_fd_sc_hd__inv_16 $ M1 gate about 150 fF, two drivers for edges under 150 ps at ss_cold
-Xphi1_2 p1_d vss vss vdd vdd phi1 sky130_fd_sc_hd__inv_16
-Xphi1_b p1_c vss vss vdd vdd phi1_b sky130_fd_sc_hd__inv_4 $ in step with the phi1 drivers; a weaker inverter into the dummy's gate lands its rise on phi1's fall
-Xphi1_n phi1 vss vss vdd vdd phi1_n sky130_fd_sc_hd__inv_2 $ senses the driven phi1 for the phase 2 gate
+* Late clock
+* Phase 2 ends an RC delay after the rising clock edge, which shortens
+* tracking and lengthens the hold phase without moving the sampling edge.
+Xlate_drive clk_n vss vss vdd vdd late_in sky130_fd_sc_hd__inv_4
+XRlate late_in late vss sky130_fd_pr__res_high_po w=0.35 l=20 $ sets phi2 near 5.8 ns and phi1 near 3 ns at ss_cold, phi2e high 4.4 ns
+XMlate_cap vdd late vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ gate cap, see the phi2e delay
+XMlate_reset late clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ empties the RC while the clock is low
+Xlate_sq late vss vss vdd vdd late_sq sky130_fd_sc_hd__inv_2
+Xstop2 clk_n late_sq vss vss vdd vdd stop2 sky130_fd_sc_hd__nor2_2
+Xenable stop2 vss vss vdd vdd enable sky130_fd_sc_hd__inv_4
+Xstop2_late enable vss vss vdd vdd stop2_late sky130_fd_sc_hd__inv_1
 
 * Phase 2 gate
-Xgate2 clk_n phi1_n vss vss vdd vdd gate2 sky130_fd_sc_hd__nand2_1
+Xgate2 stop2_late phi1 vss vss vdd vdd gate2 sky130_fd_sc_hd__nor2_2
 
 * Phase 2 chain
-* Six stages hold phi2 back so that phi2e and phi2e_b open well before it.
-Xp2_a gate2 vss vss vdd vdd p2_a sky130_fd_sc_hd__inv_1
-Xp2_b p2_a vss vss vdd vdd p2_b sky130_fd_sc_hd__inv_1
-Xp2_c p2_b vss vss vdd vdd p2_c sky130_fd_sc_hd__inv_1
-Xp2_d p2_c vss vss vdd vdd p2_d sky130_fd_sc_hd__inv_2
-Xp2_e p2_d vss vss vdd vdd p2_e sky130_fd_sc_hd__inv_4
-Xp2_f p2_e vss vss vdd vdd p2_f sky130_fd_sc_hd__inv_4
-Xphi2 p2_f vss vss vdd vdd phi2 sky130_fd_sc_hd__inv_8 $ M3 nmos gate about 25 fF, edge under 150 ps at ss_cold
-Xphi2_b p2_e vss vss vdd vdd phi2_b sky130_fd_sc_hd__inv_8 $ M3 pmos gate about 45 fF, turns off one stage before phi2 falls
-Xphi2_n phi2 vss vss vdd vdd phi2_n sky130_fd_sc_hd__inv_1
+Xp2_a gate2 vss vss vdd vdd p2_a sky130_fd_sc_hd__inv_4
+Xp2_b p2_a vss vss vdd vdd p2_b sky130_fd_sc_hd__inv_4
+Xphi2_b p2_b vdd vss vss vdd vdd phi2_b sky130_fd_sc_hd__nand2_4 $ M3 pmos gate about 45 fF
+Xp2_c p2_b vdd vss vss vdd vdd p2_c sky130_fd_sc_hd__nand2_1
+Xphi2 p2_c vss vss vdd vdd phi2 sky130_fd_sc_hd__inv_8 $ M3 nmos gate about 25 fF
 
 * Delay for phi2e
-* An RC of high-poly and MIM sets the rising delay, because a gate chain alone
-* varies by nearly three times between ff_hot and ss_cold. The RC node rises
-* into the inverter, whose threshold drops at ss_cold, so the slow corner
-* gains less delay than with a falling ramp.
-Xrc_n phi2 vss vss vdd vdd rc_n sky130_fd_sc_hd__inv_2
-Xrc_drive rc_n vss vss vdd vdd rc_in sky130_fd_sc_hd__inv_4 $ hvt pmos of a small inverter would add its own resistance at ss_cold
-XRdelay rc_in rc vss sky130_fd_pr__res_high_po w=0.35 l=15 $ about 15 kohm
-XCdelay rc vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, phi2e near 1.2 ns behind phi2 at ff_hot
-Xrc_a rc vss vss vdd vdd rc_a sky130_fd_sc_hd__inv_1
-Xrc_b rc_a vss vss vdd vdd delayed sky130_fd_sc_hd__inv_2
+* Both paths start at the fall of phi1 and pass the same gates, so only the
+* RC sets the delay from phi2 to phi2e. The capacitor is a pmos gate that
+* stays inverted while the RC rises to the inverter's threshold. A MIM
+* capacitor would track the resistor across the corners, because the kit's
+* slow corners take both high.
+Xrc_drive phi1 vss vss vdd vdd rc_in sky130_fd_sc_hd__inv_2
+XRdelay rc_in rc vss sky130_fd_pr__res_high_po w=0.35 l=17
+XMdelay_cap vdd rc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ about 100 fF
+XMrc_reset rc phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ empties the RC while phi1 is high
+Xrc_sq rc vss vss vdd vdd rc_sq sky130_fd_sc_hd__inv_4
+Xrc_sq2 rc_sq vss vss vdd vdd rc_sq2 sky130_fd_sc_hd__inv_4
 
-* Early-opening second track-and-hold phase
-* clk_n cuts both phi2e and phi2e_b straight away, well ahead of phi2.
-Xgate2e clk_n phi1_n delayed vss vss vdd vdd gate2e sky130_fd_sc_hd__nand3_2
-Xphi2e gate2e vss vss vdd vdd phi2e sky130_fd_sc_hd__inv_4 $ transmission gate nmos and pmos dummy about 15 fF
-Xphi2e_b1 clk_n phi1_n delayed vss vss vdd vdd phi2e_b sky130_fd_sc_hd__nand3_4 $ transmission gate pmos and nmos dummy about 20 fF, two for the three-high stack
-Xphi2e_b2 clk_n phi1_n delayed vss vss vdd vdd phi2e_b sky130_fd_sc_hd__nand3_4
+* Second track-and-hold phase
+* Both phases come from one node: phi2e_b through a small inverter and its
+* driver, phi2e through an always-on pass gate, which stands in for the small
+* inverter's delay, and its driver. The gate's main devices then turn off
+* together, before either dummy turns on; with phi2e_b a gate ahead, a main
+* device's charge was left with no dummy to take it back.
+Xp2e_c rc_sq2 enable vss vss vdd vdd p2e_c sky130_fd_sc_hd__nand2_4
+Xp2e_n p2e_c vss vss vdd vdd p2e_n sky130_fd_sc_hd__inv_2
+XMp2e_pass_n p2e_c vdd p2e_t vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68 nf=1 $ with the pfet, about one small inverter's delay into the driver
+XMp2e_pass_p p2e_c vss p2e_t vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 nf=1
+Xphi2e p2e_t vss vss vdd vdd phi2e sky130_fd_sc_hd__inv_8
+Xphi2e_b p2e_n vss vss vdd vdd phi2e_b sky130_fd_sc_hd__inv_8
 
 * Wire loads
 Cw_phi1 phi1 vss 20f
@@ -66,4 +81,5 @@ Cw_phi2_b phi2_b vss 10f
 Cw_phi2e phi2e vss 5f
 Cw_phi2e_b phi2e_b vss 5f
 Cw_rc rc vss 2f
+Cw_late late vss 2f
 .ends clock_generator

@@ -1,12 +1,12 @@
 # rodscope core layout
 
 # Device sizes as total width, length and fingers (um)
-set signal_nmos {160 0.15 20}
-set signal_pmos {80 0.35 10}
-set cal_nmos {4 0.15 1}
-set cal_pmos {4 0.35 1}
-set input_switch {192 0.15 24}
-set input_dummy {96 0.15 12}
+set signal_nmos {96 0.15 12}
+set signal_pmos {40 0.35 5}
+set cal_nmos {12 0.15 1}
+set cal_pmos {8 0.35 1}
+set input_switch {128 0.15 16}
+set input_dummy {64 0.15 8}
 set plate_switch {16 0.15 2}
 set hold_nmos {10 0.15 2}
 set hold_pmos {10 0.35 2}
@@ -19,10 +19,10 @@ set cap_rows 2
 # Follower sizes, the mirror reference being one source unit
 set source_width 24
 set source_length 1
-set source_units 12
-set follower_width 3
+set source_units 16
+set follower_width 6
 set follower_length 0.5
-set follower_units 12
+set follower_units 16
 
 set out_dir build/layout
 file mkdir $out_dir

@@ -14,24 +14,36 @@ CLOCK_PERIOD = 10e-9
 RECORD_START = 1.806e-6
 RECORD_COUNT = 100
 
-# node records, each sampled once a period where the node is valid
-NODE_STARTS = {"y": 1.806e-6, "ybuf": 1.806e-6, "hold": 1.806e-6}
+# node records, each sampled once a period where the node is valid: y and
+# ybuf shortly before phi2e falls, ahead of its complement's kick through the
+# follower, and hold in the middle of the next track phase
+BEAT_NODES = ("y", "ybuf", "hold")
 
 # tracking levels
 TRACK_LEVELS_MV = (150, 250, 350, 450, 550)
 
+# sampler chain record
+CHAIN_SETTLED = 0.5e-6
+PLATE_LEAD = 0.5e-9
+OUTPUT_LEAD = 0.2e-9
+PHASE_STEPS = 20
+
 
 def beat(folder):
-    nodes = {node: f"v(xdut.{node})" for node in NODE_STARTS}
-    waves = measure.read_raw(folder / "beat.raw", ["time", "v(out)", *nodes.values()])
+    nodes = {node: f"v(xdut.{node})" for node in BEAT_NODES}
+    clocks = {"phi1": "v(xdut.phi1)", "phi2e": "v(xdut.phi2e)"}
+    waves = measure.read_raw(folder / "beat.raw", ["time", "v(out)", *nodes.values(), *clocks.values()])
     found = measure.beat(waves["time"], waves["v(out)"], RECORD_START, CLOCK_PERIOD, RECORD_COUNT, TONE_AMPLITUDE)
     np.savetxt(folder / "beat_record.txt", found["record"], fmt="%.7f")
     figures = {"sfdr_db": found["sfdr_db"], "gain": found["gain"], "worst_spur_bin": found["worst_bin"]}
 
-    # limiting stage along the path
+    # limiting stage along the path, each node read at its own phase
+    starts = node_starts(waves["time"], waves[clocks["phi1"]], waves[clocks["phi2e"]], RECORD_START - CLOCK_PERIOD)
     for node, trace in nodes.items():
-        record = measure.beat(waves["time"], waves[trace], NODE_STARTS[node], CLOCK_PERIOD, RECORD_COUNT, TONE_AMPLITUDE)
+        record = measure.beat(waves["time"], waves[trace], starts[node], CLOCK_PERIOD, RECORD_COUNT, TONE_AMPLITUDE)
         figures[f"sfdr_{node}_db"] = record["sfdr_db"]
+        print(f"{node} read at {(starts[node] % CLOCK_PERIOD) * 1e9:.2f} ns: SFDR {record['sfdr_db']:.2f} dB",
+              file=sys.stderr)
     return figures
 
 
@@ -44,7 +56,63 @@ def track(folder):
     return {"bandwidth_mhz": measure.worst(found, "min")}
 
 
-BENCHES = {"beat": beat, "track": track}
+def edges(time, wave, level, rising):
+    """Instants where a wave crosses level in one direction, by linear interpolation."""
+    above = wave > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def first_after(instants, moment, what):
+    later = instants[instants > moment]
+    if not len(later):
+        raise measure.MeasurementError(f"no {what} after {moment:.4g} s")
+    return later[0]
+
+
+def node_starts(time, phi1, phi2e, after):
+    """First reading instant of each node of the chain after a moment."""
+    half = phi2e.max() / 2
+    closing = first_after(edges(time, phi2e, half, False), after, "phi2e fall")
+    track_start = first_after(edges(time, phi1, half, True), closing, "phi1 rise")
+    track_end = first_after(edges(time, phi1, half, False), track_start, "phi1 fall")
+    opening = first_after(edges(time, phi2e, half, True), closing, "phi2e rise")
+    for label, moment in (("phi2e falls", closing), ("phi1 rises", track_start), ("phi1 falls", track_end),
+                          ("phi2e rises", opening)):
+        print(f"{label} at {(moment % CLOCK_PERIOD) * 1e9:.2f} ns in the clock period", file=sys.stderr)
+    return {"y": closing - PLATE_LEAD, "ybuf": closing - PLATE_LEAD, "hold": (track_start + track_end) / 2,
+            "closing": closing, "opening": opening}
+
+
+def hold_chain(folder):
+    nodes = ("y", "ybuf", "hold", "out")
+    names = ["time", "v(phi1)", "v(phi2e)"] + [f"v({node})" for node in nodes]
+    waves = measure.read_raw(folder / "hold_chain.raw", names)
+    time = waves["time"]
+    starts = node_starts(time, waves["v(phi1)"], waves["v(phi2e)"], CHAIN_SETTLED)
+    closing = starts["closing"]
+    starts["out"] = starts["opening"] - OUTPUT_LEAD
+
+    # sample each node once a period at its own phase
+    figures = {}
+    for node in nodes:
+        instants = starts[node] + CLOCK_PERIOD * np.arange(RECORD_COUNT)
+        found = measure.tone(measure.sample(time, waves[f"v({node})"], instants))
+        figures[f"sfdr_{node}_db"] = found["sfdr_db"]
+        print(f"{node} read at {(starts[node] % CLOCK_PERIOD) * 1e9:.2f} ns: SFDR {found['sfdr_db']:.2f} dB, "
+              f"amplitude {found['amplitude'] * 1e3:.1f} mV, worst bin {found['worst_bin']}", file=sys.stderr)
+    figures["out_phase_ns"] = (starts["out"] % CLOCK_PERIOD) * 1e9
+
+    # scan the output's reading phase over one period
+    for step in range(PHASE_STEPS):
+        moment = closing + CLOCK_PERIOD * step / PHASE_STEPS
+        found = measure.tone(measure.sample(time, waves["v(out)"], moment + CLOCK_PERIOD * np.arange(RECORD_COUNT)))
+        print(f"out read at {(moment % CLOCK_PERIOD) * 1e9:.2f} ns: SFDR {found['sfdr_db']:.2f} dB", file=sys.stderr)
+    return figures
+
+
+BENCHES = {"beat": beat, "track": track, "hold_chain": hold_chain}
 
 
 def main(arguments):

@@ -36,3 +36,14 @@ def test_missing_runs_fail(tmp_path):
     (tmp_path / "spec" / "beat" / "tt").mkdir(parents=True)
     with pytest.raises(report.ReportError, match="no run logs"):
         report.runs(tmp_path, "beat")
+
+
+def test_rows_copied_and_required(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text("beat tt: sfdr_db=51.3\nrow sfdr, met on the schematic: 51.3 dB (at least 42) at tt\nNot a sign-off.\n")
+    assert report.rows(log) == ["row sfdr, met on the schematic: 51.3 dB (at least 42) at tt"]
+    log.write_text("ngspice crashed\n")
+    with pytest.raises(report.ReportError, match="printed no rows"):
+        report.rows(log)
+    with pytest.raises(report.ReportError, match="no signoff sim log"):
+        report.rows(tmp_path / "absent.log")

@@ -121,3 +121,64 @@ generator to shorten phi1 or a phi2e delay that follows the buffer's settling ra
 With 0.1 ns steps the beat at ss_hot trimmed to 0.31 mV, and signoff refused the figure as
 possibly missing its unit prefix, so the row went unmeasured. The figure is in mV, so the beat and
 trim benches now list `trim_error_mv` and `error_mv` as printed.
+
+## Hold chain nodes read inside the gate's clock kick
+The first hold-chain post read y and ybuf 0.1 ns before phi2e fell, when phi2e_b was already
+rising, and gave 41 dB on y and 35 dB on ybuf at ss_cold against 54 dB on hold, which samples
+ybuf. The complement's edge kicks ybuf and, through the follower's gate capacitance, the floating
+y. The nodes are now read 0.5 ns before phi2e falls, and the beat's post finds the same phases
+from its own phi1 and phi2e rather than a fixed instant.
+
+## vhold ripple bench stopped on its own variable names
+`vhold_ripple.sp` wrote `$&end_$level`, which ngspice reads as the vector `end_` followed by
+`$level`, so every measure failed. The loop now measures into plain names and copies them to
+per-level names afterwards.
+
+## Calibration leg 33 mV short of vcal at ss_cold
+With the new clock the hold chain at ss_cold left x 33 mV above the 0.35 V source at the
+sampling edge, on the calibration leg. Three causes added up: the benches fed vcal through 1 kohm,
+whose drop under C1's charge each period is about 15 mV alone; node a carried the junctions of a
+192 um M1 and a 160 um mux leg, about 0.5 pF, behind that 1 kohm; and the reading was taken at the
+middle of phi1e's edge, where the edge itself kicks y and x through C1 by 6 mV. The benches now
+feed vcal through 50 ohm, which the datasheet states as the pin's requirement; the switches are
+narrower (next entry); the calibration nmos is 12 um, since 4 um left 6 mV at ss_hot in the
+shorter track phase; and `clocks.sp` reads x against the vcal pin 0.2 ns before phi1e falls
+(row `clock_cal_settle`, 0.5 mV): 0.03 to 0.05 mV over the four corners on the schematic.
+
+## Wide input switches lowered y's SFDR
+Doubling M1 to 192 um and the mux's signal leg to 160 um met the slow-corner resistance budget
+(12.0 ohm at ss_hot) but the hold chain at ss_cold then gave 47.4 dB on y, against 56.4 dB with
+80 um switches (sampler chain, schematic, one beat period). Their junctions on a and x, about
+0.5 pF that falls with the input level, draw a level-dependent current through the 200 ohm
+source, where the review had estimated about -65 dB for that term. With the schematic's junction areas set to those of the drawn 8 um fingers,
+three sizes were run at ss_cold: 192/160/80 um (M1/mux nfet/mux pfet) gave 47.4 dB on y,
+128/128/80 um gave 54.9 dB and 128/96/40 um gave 55.0 dB. The design keeps 128/96/40 um. The
+resistance change is then 19.5 ohm at ss_hot (extracted core), over the slow-corner row's
+15 ohm, which stays on the pending list: meeting both needs a gate drive that follows the input
+(a bootstrapped M1), which is not built.
+
+## C2's time constant set by the follower, not the gate
+With the gate widened to 16/40 um the time constant into C2 stayed at 1.15 to 1.20 ns at
+ss_cold over 0.85 to 1.25 V (`clocks.sp`), flat over the level, because the follower's output
+resistance (1.2 kohm for twelve 3 um units) and its own node's 0.3 pF came first. Sixteen 6 um
+units bring the follower to 0.66 to 0.71 kohm and the time constant to 0.85 ns; the gate is
+20/48 um with 10/24 um dummies. The phase-2 end moved later by a longer RC (res_high_po 0.35 by
+20 um instead of 11 um), so phi2e is high for 4.37 ns at ss_cold and the settling ratio is 5.1.
+
+## Transmission gate charge left on C2 by skewed phases
+phi2e_b rose about 100 ps before phi2e fell, one gate earlier. The pmos then turned off and the
+nmos dummy turned on while the nmos still conducted, and when the nmos turned off its charge
+had no dummy left to take it back; with the gate at 20/48 um the hold node at ss_cold fell from
+54.2 to 49.8 dB against 16/40 um. Both phases now come from one node through one inverter each,
+phi2e behind an always-on pass gate of about an inverter's delay, and the skew at the closing
+edge is -1 to 34 ps over the four corners (`clocks.sp`, `phi2e_skew_ps`). With the skew
+removed the two gate sizes give the same hold SFDR within 0.4 dB.
+
+## vhold following the beat cost 8 % of the gain
+The extracted beat's gain fell to 0.78 to 0.79, under the function row's 0.8. The vhold ripple
+bench showed vhold at the end of phi2 moving by 81 mV per volt of input at typical, with a bow of
+1.9 mV: every period about 0.3 pF on x (M1's drain, the dummy's channel, M3 and the wiring)
+swings between the input and vhold, and at 1 MHz the loop's output impedance is about 2.5 kohm.
+The vhold amplifier's tail went from 80 to 160 uA with the pair and mirror twice as wide:
+the slope is 36 mV per volt and the bow 0.64 mV (`vhold_ripple.sp` at tt), y's SFDR at typical
+rose from 53.4 to 59.2 dB and the chain gain to 0.81 (sampler chain, extracted core).
