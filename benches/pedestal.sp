@@ -33,12 +33,15 @@ Rcmp_bias ibias_cmp 0 1
 
 .control
 set num_threads=1
-save v(y) v(phi1e) v(phi2) v(phi2e)
+save v(y) v(vhold) v(phi1e) v(phi2) v(phi2e)
 let levels = vector(9) * 0.05 + 0.15
 let held = vector(9)
 let lowest = vector(9)
 
-* step the input over nine dc levels
+* step the input over nine dc levels; the held plate is read 0.5 ns before
+* phi2e falls, ahead of the gate's kick through the follower onto y, and
+* against vhold at the same instant, because vhold's own movement with the
+* level is the separate vhold term of the budget (vhold_ripple.sp)
 let index = 0
 while index < 9
   let level = levels[index]
@@ -47,9 +50,11 @@ while index < 9
   meas tran sample_time when v(phi2e)=0.9 fall=5
   meas tran open_time when v(phi1e)=0.9 fall=6
   meas tran hold_time when v(phi2)=0.9 rise=6
-  meas tran held_y find v(y) at=sample_time
+  let read_time = sample_time - 0.5n
+  meas tran held_y find v(y) at=read_time
+  meas tran held_vhold find v(vhold) at=read_time
   meas tran lowest_y min v(y) from=open_time to=hold_time
-  let held[index] = held_y
+  let held[index] = held_y - held_vhold
   let lowest[index] = lowest_y
   echo "level $&level held $&held_y lowest $&lowest_y"
   let index = index + 1

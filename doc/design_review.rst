@@ -32,9 +32,8 @@ First review
      - blocks sfdr
      - phi2e rises at least 1 ns after phi2 and falls at least 100 ps before it.
      - ``clocks.sp`` at every corner, held by the rows ``clock_phi2e_delay`` and
-       ``clock_phi2e_early``. ``beat.sp`` at ss_cold still misses the SFDR row, because the
-       window left for C2 (1.3 ns) is too short for its gate at 1.62 V. The row is on the
-       pending list.
+       ``clock_phi2e_early``. The window that this left for C2 was too short at ss_cold; the
+       review of the first circuit (F1 below) re-timed the phases.
    * - R3
      - The follower's level shift moves by about 0.45 V over the corners, beyond the output
        amplifier's input window.
@@ -52,9 +51,11 @@ First review
    * - R5
      - A 50 ohm change of switch resistance over the input range alone gives -48 dB HD2.
      - degrades sfdr margin
-     - M1 and the mux change by at most 12 ohm at typical (M1 80 um, mux 64 um nfet_01v8_lvt).
+     - M1 and the mux change by at most 12 ohm at typical (now M1 128 um, mux 96 um
+       nfet_01v8_lvt and 40 um pfet: 6.8 ohm at tt, core extracted).
      - ``track_bandwidth.sp`` prints the resistance at five levels, held at typical by the row
-       ``switch_resistance_change``. ``beat.sp`` at every corner.
+       ``switch_resistance_change`` and at the slow corners by ``switch_resistance_change_ss``
+       (F3 below). ``beat.sp`` at every corner.
    * - R6
      - A DAC fed from the constant-gm current gives only ±178 mV range at ss_cold.
      - blocks centring at ss_cold
@@ -124,6 +125,213 @@ Second review
      - hides a bandwidth miss
      - ``track.bandwidth_mhz`` is the -3 dB frequency of V(x) - V(y) relative to the source
        voltage ahead of the 200 ohm.
-     - ``track_bandwidth.sp`` with ``rodscope.measure.bandwidth`` (744.7 MHz at tt and 590.5 MHz
-       at ss_hot on the schematic). The row is meant for the extracted layout, which is not drawn
-       yet, so it stays on the pending list.
+     - ``track_bandwidth.sp`` with ``rodscope.measure.bandwidth``, run on the drawn core alone by
+       ``signoff run signoff/rodscope_core.toml`` (511.3 MHz at ss_hot, 629.6 MHz at best,
+       extracted) and with the whole chain in ``signoff/rodscope.toml``.
+
+Review of the first circuit
+---------------------------
+
+The first circuit's review found six cases, F1 to F6. Every figure below names the bench that
+made it; "extracted" means that the first track-and-hold and its follower were simulated from
+their drawn layout, with the other blocks as schematics, and "schematic" that every block was.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_hot
+(1.98 V, 105 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ``beat.sp`` at ss_cold gave 36.4 dB (HD2): phi2e was high for 1.3 ns, about one time
+       constant of C2 through its gate and the follower.
+     - blocks sfdr
+     - The clock splits the period unevenly: phase 2 ends an RC after the rising clock edge, so
+       phi1 is about 3 ns and phi2 about 5.8 ns at ss_cold while phi1e stays two gates behind
+       its clock edge. The phi2e delay is an RC started by phi1's fall with the gate chain on
+       both paths. The time constant into C2 was set by the follower more than by the gate
+       (Design failures, "C2's time constant set by the follower, not the gate"), so the
+       follower has sixteen 6 um units, the gate 20/48 um with half-size dummies, and phi2e and
+       phi2e_b come from one node so that the gate's devices close together (Design failures,
+       "Transmission gate charge left on C2 by skewed phases").
+     - ``clocks.sp`` prints every line of the budget and the time constant over 0.85 to 1.25 V
+       (rows ``clock_phi2e_high``, 4 ns, and ``clock_settling_ratio``, 5; worst 4.37 ns and 5.11
+       at ss_cold). ``beat.sp``: 44.5 dB worst on the schematic (ss_hot) and 45.8 dB worst
+       extracted (ss_cold), against 42 dB (row ``sfdr``) and 45 dB (row ``sfdr_margin``). The
+       review's targets before drawing, 48 dB at every corner on the schematic and 52 dB on the
+       hold node at the ss corners, were not reached: the schematic gave 46.6 dB at ss_cold and
+       44.5 dB at ss_hot; the attempts are in Design failures.
+   * - F2
+     - HD2 terms of one tone add as phasors, so the plan's power sum hid 6 dB.
+     - degrades sfdr margin
+     - The budget sums each phase group linearly and the groups as powers.
+     - ``make node-table`` samples y, ybuf, hold and out once a period at every corner; the
+       table and its reading against the budget are in the section "Node table" below.
+   * - F3
+     - The switch resistance changed by 20.1 ohm at ss_cold and 29.5 ohm at ss_hot against
+       15 ohm, and ybuf's SFDR was 8 dB under y's at ss_cold.
+     - degrades sfdr
+     - The row ``switch_resistance_change_ss`` holds the ss corners to 15 ohm. Doubling the
+       switches met it but cost y 9 dB at ss_cold through their junctions, so the design keeps
+       128 um and 96 um and the row stays on the pending list (19.5 ohm at ss_hot, extracted).
+       The follower's current-source units are 24/1 um, and ybuf is now 0.8 dB under y at
+       ss_cold (node table, extracted).
+     - ``track_bandwidth.sp`` at every corner; the node table.
+   * - F4
+     - Noise was 391 uV at tt against 400 uV, with no line for the vhold loop.
+     - degrades noise
+     - ``noise.sp`` prints each term and splits the hold term into the vhold loop, the
+       transmission gate and the rest (follower, M3 and the open mux), with kT/C2 from its own
+       copy. The plate term integrates V(x) - V(y) of the copy that holds the plate just before
+       M2 opens. The vhold replica's network uses 10 and 5 kohm units.
+     - ``noise.sp`` at every corner (row ``noise``, 400 uV, met: 394.0 uV worst at ff_hot,
+       extracted). The plan's 360 uV (row ``noise_budget``) is missed at ff_hot and stays on the
+       pending list; see the section "Noise and vhold" below.
+   * - F5
+     - vhold moved 26 to 31 mV each cycle, four to eight times what M3's charge explains.
+     - open question
+     - The ripple is the charge of about 0.3 pF on x swinging between the input and vhold each
+       period, not M3's channel charge; its level-dependent part also took 8 % of the gain
+       until the vhold amplifier's tail was doubled.
+     - ``vhold_ripple.sp`` prints vhold's error at the end of phi2 against an idle copy at
+       0.15, 0.35 and 0.55 V; see the section "Noise and vhold" below.
+   * - F6
+     - 0.1 ns steps had moved SFDR by up to 1 dB against 50 ps.
+     - degrades trust in sfdr
+     - The step is a deck parameter.
+     - ``make step-check`` runs the beat at ss_cold at 0.1 ns and 50 ps; see the section
+       "Time step" below.
+
+Node table
+----------
+
+``make node-table`` runs ``beat.sp`` at the four corners with the core extracted and samples y
+and ybuf 0.5 ns before phi2e falls, hold in the middle of the next track phase and out at the
+beat's own reading instant, each once a period over one beat period. Its generated record is
+``doc/records/node_table.md``; the SFDR figures, in dB, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - y
+     - ybuf
+     - hold
+     - out
+     - limiting stage
+   * - tt
+     - 59.4
+     - 58.9
+     - 52.6
+     - 51.3
+     - second track-and-hold
+   * - ss_cold
+     - 56.1
+     - 55.3
+     - 53.1
+     - 45.8
+     - output amplifier and DAC
+   * - ss_hot
+     - 59.7
+     - 59.9
+     - 49.7
+     - 47.7
+     - second track-and-hold, then the output amplifier
+   * - ff_hot
+     - 57.8
+     - 55.0
+     - 42.8
+     - 50.1
+     - second track-and-hold
+
+The hold column reads C2 while it holds, so it carries the gate's charge error in full, while
+out follows C2 through the amplifier's 15 MHz loop over the whole period, tracking phase
+included; where out reads better than hold (ff_hot), this averaging is the likely reason, and it
+was not checked further. Against the plan's phase-grouped budget at the ss corners (level group
+-52.6 dB, rate group -53.2 dB, total -49.9 dB), the first track-and-hold and the follower are
+inside their lines (y and ybuf at 55 to 60 dB, where the budget allows the pedestal, switch
+resistance and follower terms together about -54 dB). The output amplifier is not: the budget
+gave it -80 dB, but a DC sweep of the amplifier with the DAC at code 179 (the beat's code at
+ss_cold, schematic, outside CI) gives an HD2 of -56.6 dB over 0.83 to 1.18 V and -49.2 dB over
+0.85 to 1.25 V, where its transfer bends toward the top of the window. The second track-and-hold's
+charge error, budgeted at -68 dB, reads -43 to -53 dB at hold.
+
+Noise and vhold
+---------------
+
+``noise.sp`` at the four corners with the core extracted gives, in uV rms at out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - plate, V(x) - V(y) as M2 opens, referred to out
+     - 73.0
+     - 61.1
+     - 79.6
+     - 86.9
+   * - hold, all
+     - 226.7
+     - 178.5
+     - 241.8
+     - 286.0
+   * - hold: vhold loop
+     - 167.8
+     - 132.5
+     - 174.1
+     - 209.6
+   * - hold: follower, M3 and the open mux
+     - 135.2
+     - 104.9
+     - 150.3
+     - 174.9
+   * - hold: transmission gate and dummies
+     - 70.5
+     - 57.5
+     - 74.7
+     - 85.3
+   * - kT/C2, C2 charged through a resistor
+     - 99.6
+     - 83.3
+     - 105.9
+     - 118.4
+   * - amplifier, Rf and DAC at full code
+     - 231.0
+     - 234.5
+     - 240.7
+     - 256.7
+   * - estimate, plate, hold and amplifier as powers
+     - 331.8
+     - 300.9
+     - 350.3
+     - 394.0
+
+kT/C2 is printed from its own copy and is not added again: C2's own sampled noise is the
+integral of the gate's and the follower's noise on it, which the hold lines already hold. The
+extracted sampler's devices have no names, so M3 can no longer be split from the follower, and
+M2's gate in the hold copy sits 0.3 V under ground so that its off-state leakage does not charge
+the floating plate for the seconds of a static analysis. The first bench gave an amplifier term
+of 234 uV at tt and 96 uV at ss_hot; its amplifier copy took its input from a C2 behind an open
+gate, whose level only leakage set. The bench now holds that input at the held level through an
+inductor and 10 nF, and the term reads 231 to 257 uV at every corner; the old bench was not run
+again to trace its 96 uV further. The total meets the specification's 400 uV and misses the
+plan's 360 uV at ff_hot, where the vhold loop and the amplifier both grow with temperature and
+the fast corner's wider loops.
+
+``vhold_ripple.sp`` runs three copies of the sampler chain with its clock at 0.15, 0.35 and
+0.55 V for 400 ns and reads vhold as phi2 falls in the last period, against an idle copy whose
+hold switch stays open. At tt with the core extracted, vhold ends 29.3, 21.4 and 14.8 mV under
+the idle copy and swings 21.6, 15.7 and 10.6 mV peak to peak in that period: 36.4 mV per volt of
+input, with a bow of 0.64 mV at mid-range. The swing follows vhold minus the input, as the charge
+of about 0.3 pF on x (M1's drain, the dummy's channel, M3 and the wiring) does when x moves
+between the two each period; M3's channel charge, about 30 fC, moves the 12.6 pF of decoupling
+by about 2 mV.

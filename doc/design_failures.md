@@ -182,3 +182,11 @@ swings between the input and vhold, and at 1 MHz the loop's output impedance is 
 The vhold amplifier's tail went from 80 to 160 uA with the pair and mirror twice as wide:
 the slope is 36 mV per volt and the bow 0.64 mV (`vhold_ripple.sp` at tt), y's SFDR at typical
 rose from 53.4 to 59.2 dB and the chain gain to 0.81 (sampler chain, extracted core).
+
+## Pedestal spread of 2.8 to 5.3 mV after the clock change
+`pedestal.sp` read the held y as phi2e fell through half the supply, which with the aligned
+phases is inside the gate's kick through the follower onto y, and it counted vhold's movement
+with the level, which the budget holds as its own term. It gave 2.8 to 5.3 mV against the
+stretch row's 1 mV at tt, ss_hot and ff_hot. The bench now reads y 0.5 ns before phi2e falls,
+against vhold at the same instant: 0.19 mV at tt and 0.13 mV at ss_hot (core extracted), inside
+the plan's 0.3 mV. vhold's own part is printed by `vhold_ripple.sp`.
