@@ -113,7 +113,12 @@ let error_mv_worst = 0
 let ripple_mv_worst = 0
 foreach level 150 350 550
   * Read vhold as phi2 falls in the last cycle, against the idle copy
+  let ending = -1
   meas tran ending when v(phi2_$level)=$&half fall=last
+  if ending < 0
+    echo "no phi2 fall at $level mV"
+    quit 1
+  end
   let starting = ending - 10n
   meas tran vhold_end find v(vhold_$level) at=$&ending
   meas tran idle_end find v(vhold_idle) at=$&ending

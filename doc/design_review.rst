@@ -212,8 +212,8 @@ Node table
 
 ``make node-table`` runs ``beat.sp`` at the four corners with the core extracted and samples y
 and ybuf 0.5 ns before phi2e falls, hold in the middle of the next track phase and out at the
-beat's own reading instant, each once a period over one beat period. Its generated record is
-``doc/records/node_table.md``; the SFDR figures, in dB, are:
+beat's own reading instant, each once a period over one beat period. Its generated record, the
+node table, is kept under doc/records; the SFDR figures, in dB, are:
 
 .. list-table::
    :header-rows: 1
@@ -335,3 +335,26 @@ input, with a bow of 0.64 mV at mid-range. The swing follows vhold minus the inp
 of about 0.3 pF on x (M1's drain, the dummy's channel, M3 and the wiring) does when x moves
 between the two each period; M3's channel charge, about 30 fC, moves the 12.6 pF of decoupling
 by about 2 mV.
+
+Time step
+---------
+
+``make step-check`` ran the beat at ss_cold, the worst corner with the core extracted, at the
+deck's 0.1 ns step and at 50 ps. SFDR moved from 45.81 to 46.59 dB and the hold node from 53.11
+to 54.00 dB, with the gain at 0.822 in both; the 0.1 ns figure that CI holds is the lower of the
+two by 0.8 dB. Its generated record, the step check, is kept under doc/records.
+
+Crossings
+---------
+
+``make crossings`` runs each block's bench (track, loop, vhold, startup, pedestal, clocks,
+comparator, dac, trim_logic and noise) at ss_cold and at three crossings that the
+specification's ranges allow: ff_hot_low (ff devices, 1.62 V, 105 C, low resistors and
+capacitors), ss_low_passives (ss devices, 1.62 V, 27 C, low resistors and capacitors) and
+ff_high_passives (ff devices, 1.98 V, 27 C, high resistors and capacitors), with the core
+extracted. Its generated record is kept under doc/records. Every block works at every crossing.
+Two rows miss there: the slow-corner switch resistance row, 16.2 ohm at ss_low_passives, from
+the same cause as at ss_hot, and the plan's noise budget, 386.5 uV at ff_hot_low. The first is on the
+pending list as a crossing case, and the second's row is pending for ff_hot already. The closest passes are the phi2e delay, 1.003 ns at ss_low_passives against 1 ns,
+where the low resistors shorten the RC while the slow gates stay slow, and the settling ratio,
+5.10 at ss_cold.

@@ -190,3 +190,11 @@ with the level, which the budget holds as its own term. It gave 2.8 to 5.3 mV ag
 stretch row's 1 mV at tt, ss_hot and ff_hot. The bench now reads y 0.5 ns before phi2e falls,
 against vhold at the same instant: 0.19 mV at tt and 0.13 mV at ss_hot (core extracted), inside
 the plan's 0.3 mV. vhold's own part is printed by `vhold_ripple.sp`.
+
+## Trim logic's program path climbed six folders
+The d_cosim card for the trim search named its Icarus program by a path that climbed six folders
+from signoff's run folder, because `$ROOT` was not expanded in the listed cell `trim_logic.spice`.
+Checked in a deck: signoff expands `$ROOT` in a bench deck and in the files it includes, so the
+card now sits in `benches/search_model.inc`, which the beat, trim and trim_logic decks include,
+and the path is `$ROOT/build/rtl/trim_search.vvp`. The cell file names the card only in a
+comment. Since the deck form works, no pending row for the tool was needed.
