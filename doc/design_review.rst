@@ -329,9 +329,49 @@ the fast corner's wider loops.
 
 ``vhold_ripple.sp`` runs three copies of the sampler chain with its clock at 0.15, 0.35 and
 0.55 V for 400 ns and reads vhold as phi2 falls in the last period, against an idle copy whose
-hold switch stays open. At tt with the core extracted, vhold ends 29.3, 21.4 and 14.8 mV under
-the idle copy and swings 21.6, 15.7 and 10.6 mV peak to peak in that period: 36.4 mV per volt of
-input, with a bow of 0.64 mV at mid-range. The swing follows vhold minus the input, as the charge
+hold switch stays open. With the core extracted, vhold ends under the idle copy by:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.15 V
+     - 0.35 V
+     - 0.55 V
+     - per volt of input
+     - bow at 0.35 V
+     - swing in the period, 0.15 to 0.55 V
+   * - tt
+     - 29.3 mV
+     - 21.4 mV
+     - 14.8 mV
+     - 36.4 mV
+     - 0.64 mV
+     - 21.6 to 10.6 mV
+   * - ss_cold
+     - 31.2 mV
+     - 19.3 mV
+     - 10.8 mV
+     - 51.1 mV
+     - 1.76 mV
+     - 15.4 to 5.0 mV
+   * - ss_hot
+     - 41.0 mV
+     - 29.2 mV
+     - 19.9 mV
+     - 52.8 mV
+     - 1.28 mV
+     - 20.0 to 9.3 mV
+   * - ff_hot
+     - 27.7 mV
+     - 20.1 mV
+     - 15.2 mV
+     - 31.3 mV
+     - 1.41 mV
+     - 30.1 to 16.7 mV
+
+The per-volt figure is a gain loss of 3 to 5 % in the beat; the bow of 0.6 to 1.8 mV is this
+static copy's, and the beat's y node, which carries it, reads 56 to 60 dB. The swing follows vhold minus the input, as the charge
 of about 0.3 pF on x (M1's drain, the dummy's channel, M3 and the wiring) does when x moves
 between the two each period; M3's channel charge, about 30 fC, moves the 12.6 pF of decoupling
 by about 2 mV.
@@ -358,3 +398,13 @@ the same cause as at ss_hot, and the plan's noise budget, 386.5 uV at ff_hot_low
 pending list as a crossing case, and the second's row is pending for ff_hot already. The closest passes are the phi2e delay, 1.003 ns at ss_low_passives against 1 ns,
 where the low resistors shorten the RC while the slow gates stay slow, and the settling ratio,
 5.10 at ss_cold.
+
+Mismatch
+--------
+
+``make mismatch`` runs ``trim.sp`` over the 20 fixed seeds at ss_cold and ff_hot with the core
+extracted (review R6); the sign-off itself runs the same 20 seeds at tt. The worst trim errors
+are 4.86 mV at ss_cold, 3.40 mV at ff_hot and 4.56 mV at tt (``signoff sim`` at tt), against
+the specification's 10 mV and the plan's 8 mV. The offsets before trim are 102.5 to 131.7 mV at
+ss_cold, 64.8 to 86.1 mV at ff_hot and 83.9 to 108.2 mV at tt, and the final codes 168 to 181,
+150 to 160 and 160 to 171 respectively. Its generated record is kept under doc/records.

@@ -75,7 +75,7 @@ typical; their other corners come from `make mismatch` and the same command with
 | power | at most 2.2 mW at tt | 1.68 mW | 1.70 mW | beat | met |
 | sfdr_stretch | at least 50 dB at tt (stretch) | 51.5 dB | 51.3 dB | beat | met |
 | trim_target | at most 10 mV | 2.8; 2.8 mV (tt) | 0.90; 1.38 mV (ss_hot) | beat | met |
-| trim | at most 10 mV, 20 mismatch samples | | TRIM_TT | trim | met |
+| trim | at most 10 mV, 20 mismatch samples at tt | | 4.56 mV worst (offset before trim 83.9 to 108.2 mV); 4.86 mV at ss_cold, 3.40 mV at ff_hot (`make mismatch`) | trim | met |
 | bandwidth | at least 300 MHz, extracted | 685; 577 MHz (ss_hot) | 603; 511 MHz (ss_hot) | track | met |
 | switch_resistance_change | at most 12 ohm at tt | 6.8 ohm | 6.8 ohm | track | met |
 | switch_resistance_change_ss | at most 15 ohm at ss_cold and ss_hot | 13.0; 19.2 ohm (ss_hot) | 13.3; 19.5 ohm (ss_hot) | track | not met, pending |

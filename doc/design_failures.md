@@ -114,8 +114,18 @@ first track-and-hold, follower and C2, 99 MHz tone, hold sampled each period):
 | gate twice as wide, phi2e delay 1.10 to 2.18 ns | 45.6 dB | not run | no |
 
 A wider gate tracks better at ss_cold but its clock feedthrough costs more than it gains at the
-other corners. The row stays open. The likely fix is a longer phi2e window, which needs the clock
-generator to shorten phi1 or a phi2e delay that follows the buffer's settling rather than an RC.
+other corners. The likely fix was a longer phi2e window, which needs the clock generator to
+shorten phi1 or a phi2e delay that follows the buffer's settling rather than an RC.
+
+The re-timed clock, the wider follower and gate with aligned phases, the narrower input switches
+and the stronger vhold amplifier (the entries below) bring the beat to 45.8 dB at ss_cold and
+47.7 dB at ss_hot with the core extracted, 51.3 dB at tt (`make node-table`); on the schematic
+the worst is 44.5 dB at ss_hot. The review's target before drawing, 48 dB at every corner on the
+schematic with the hold node at 52 dB at the ss corners, was not reached: in three recorded
+steps the schematic went from 36.4 dB at ss_cold (first circuit) to 43.6 dB at ss_cold, 44.4 dB
+at tt and 52.0 dB at ss_hot (new clock, sixteen-unit follower, gate 20/48 um with its phases
+still skewed, 80 uA vhold amplifier; the ff_hot run was not read) and then to a worst of 44.5 dB
+at ss_hot (all changes), and the core was drawn with the last.
 
 ## Trim error at ss_hot read as a unit error
 With 0.1 ns steps the beat at ss_hot trimmed to 0.31 mV, and signoff refused the figure as
