@@ -43,22 +43,28 @@ CROSSING_BENCHES := track loop vhold startup pedestal clocks comparator dac trim
 STEP_CORNER := ss_cold
 SOURCE := the first track-and-hold and its follower extracted from build/layout, the other blocks schematic, as listed in $(CONFIG)
 REPORT := python3 -m rodscope.report
+COMMA := ,
 
 # A record keeps the rows that signoff sim misses at corners they do not
 # cover; a run that gives no figure still stops the report.
-node-table: deps rtl layout
+# $(call record,NAME,BENCH,SIM OPTIONS,FIGURES)
+define record
 	mkdir -p build/records doc/records
-	-signoff sim $(CONFIG) beat --corner $(CORNERS) -j 4 --out build/records/node_table > build/records/node_table.log 2>&1
-	$(REPORT) build/records/node_table beat sfdr_y_db,sfdr_ybuf_db,sfdr_hold_db,sfdr_db,gain \
-		--command "make node-table" --source "$(SOURCE)" --log build/records/node_table.log > build/records/node_table.md
-	cp build/records/node_table.md doc/records/
+	-signoff sim $(CONFIG) $(2) $(3) --out build/records/$(1) > build/records/$(1).log 2>&1
+	$(REPORT) build/records/$(1) $(2) $(4) \
+		--command "make $@" --source "$(SOURCE)" --log build/records/$(1).log > build/records/$(1).md
+	cp build/records/$(1).md doc/records/
+endef
+
+NODE_FIGURES := sfdr_y_db,sfdr_ybuf_db,sfdr_hold_db,sfdr_db,gain
+MISMATCH_FIGURES := offset_mv,error_mv,final_code
+STEP_FIGURES := sfdr_db,sfdr_hold_db,gain
+
+node-table: deps rtl layout
+	$(call record,node_table,beat,--corner $(CORNERS) -j 4,$(NODE_FIGURES))
 
 mismatch: deps rtl layout
-	mkdir -p build/records doc/records
-	-signoff sim $(CONFIG) trim --corner ss_cold,ff_hot --samples 20 -j 3 --out build/records/mismatch > build/records/mismatch.log 2>&1
-	$(REPORT) build/records/mismatch trim offset_mv,error_mv,final_code \
-		--command "make mismatch" --source "$(SOURCE)" --log build/records/mismatch.log > build/records/mismatch.md
-	cp build/records/mismatch.md doc/records/
+	$(call record,mismatch,trim,--corner ss_cold$(COMMA)ff_hot --samples 20 -j 3,$(MISMATCH_FIGURES))
 
 crossings: deps rtl layout
 	mkdir -p build/records/crossings doc/records
@@ -78,11 +84,7 @@ crossings: deps rtl layout
 	cp build/records/crossings.md doc/records/
 
 step-check: deps rtl layout
-	mkdir -p build/records doc/records
-	-signoff sim $(CONFIG) beat --corner $(STEP_CORNER) --at step=0.1n,50p -j 2 --out build/records/step_check > build/records/step_check.log 2>&1
-	$(REPORT) build/records/step_check beat sfdr_db,sfdr_hold_db,gain \
-		--command "make step-check" --source "$(SOURCE)" --log build/records/step_check.log > build/records/step_check.md
-	cp build/records/step_check.md doc/records/
+	$(call record,step_check,beat,--corner $(STEP_CORNER) --at step=0.1n$(COMMA)50p -j 2,$(STEP_FIGURES))
 
 # drawn core GDS from the kit's generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
