@@ -182,7 +182,12 @@ foreach millivolts 850 900 950 1000 1050 1100 1150 1200 1250
   ac dec 100 1meg 20g
   let response = mag(v(hold_tau)/v(plate))
   let corner_gain = response[0] * 0.70710678
+  let corner_hz = -1
   meas ac corner_hz when response=$&corner_gain fall=1
+  if corner_hz < 0
+    echo "no -3 dB corner at $millivolts mV"
+    quit 1
+  end
   let tau_ns = 1e9 / (2 * pi * corner_hz)
   echo "tau_ns_$millivolts = $&tau_ns"
   if tau_ns > $tau_worst
