@@ -151,7 +151,7 @@ make test     # pytest on the measurements, then the whole sign-off
 Both install the Python packages of `requirements.txt` first and draw the core with `make layout`
 under build/. `make` prints the beat figures and the rows they meet. `make test` runs
 `signoff run` on the drawn core's configuration (`signoff/rodscope_core.toml`) and then on the
-whole chain (`signoff/rodscope.toml`); it took 17 minutes on 8 cores in the last CI run (`.ci/run` on a fresh clone with an empty HOME),
+whole chain (`signoff/rodscope.toml`); it took 17 to 18 minutes on 8 cores in the last two CI runs (`.ci/run` on a fresh clone with an empty HOME),
 and `.ci/run` runs it after installing what it needs. Raw files are read with spicelib's reader (`rodscope/measure.py`).
 
 Work on one bench at one corner with
