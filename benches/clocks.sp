@@ -149,6 +149,8 @@ echo "phi2_high_ns = $&phi2_high_ns"
 echo "phi2e_delay_ns = $&phi2e_delay_ns"
 echo "phi2e_b_delay_ns = $&phi2e_b_delay_ns"
 echo "phi2e_high_ns = $&phi2e_high_ns"
+let phi2e_rise_phase_ns = (phi2e_rise - 10n * floor(phi2e_rise / 10n)) * 1e9
+echo "phi2e_rise_phase_ns = $&phi2e_rise_phase_ns"
 echo "phi2e_early_ps = $&phi2e_early_ps"
 echo "phi2e_b_early_ps = $&phi2e_b_early_ps"
 echo "dummy_skew_ps = $&dummy_skew_ps"

@@ -33,7 +33,7 @@ Rcmp_bias ibias_cmp 0 1
 
 .control
 set num_threads=1
-save v(y) v(vhold) v(phi1e) v(phi2) v(phi2e)
+save v(y) v(vhold) v(ybuf) v(hold) v(phi1e) v(phi2) v(phi2e)
 let levels = vector(9) * 0.05 + 0.15
 let held = vector(9)
 let lowest = vector(9)
@@ -53,10 +53,16 @@ while index < 9
   let read_time = sample_time - 0.5n
   meas tran held_y find v(y) at=read_time
   meas tran held_vhold find v(vhold) at=read_time
+  meas tran held_ybuf find v(ybuf) at=read_time
   meas tran lowest_y min v(y) from=open_time to=hold_time
   let held[index] = held_y - held_vhold
   let lowest[index] = lowest_y
-  echo "level $&level held $&held_y lowest $&lowest_y"
+
+  * read C2 0.5 ns after phi2e falls, once the gate's charge has landed; it
+  * then stays within 0.1 mV until the next window (ff_hot)
+  let closed_time = sample_time + 0.5n
+  meas tran held_hold find v(hold) at=$&closed_time
+  echo "level $&level y $&held_y vhold $&held_vhold ybuf $&held_ybuf hold $&held_hold lowest $&lowest_y"
   let index = index + 1
 end
 

@@ -16,7 +16,7 @@ class ReportError(Exception):
 def figures(folder):
     """Figures printed as 'name = number' in a run's ngspice and post logs."""
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():
@@ -31,9 +31,11 @@ def runs(out, bench):
     top = Path(out) / "spec" / bench
     if not top.is_dir():
         raise ReportError(f"{top}: no runs of bench {bench}")
-    folders = sorted(path.parent for path in top.rglob("run.log"))
+    # a run folder holds the cells that signoff wrote for it; a command's own
+    # simulations sit in folders below it
+    folders = sorted(path.parent for path in top.rglob("cells.spice"))
     if not folders:
-        raise ReportError(f"{top}: no run logs")
+        raise ReportError(f"{top}: no run folders")
     return {str(folder.relative_to(top)): figures(folder) for folder in folders}
 
 

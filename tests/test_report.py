@@ -5,10 +5,11 @@ import pytest
 from rodscope import report
 
 
-def make_run(top, run, run_log, post_log=None):
-    folder = top / "spec" / "beat" / run
+def make_run(top, run, run_log, post_log=None, bench="beat", log="run.log"):
+    folder = top / "spec" / bench / run
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text(run_log)
+    (folder / "cells.spice").write_text("* cells\n")
+    (folder / log).write_text(run_log)
     if post_log is not None:
         (folder / "post.log").write_text(post_log)
 
@@ -24,6 +25,17 @@ def test_figures_from_both_logs(tmp_path):
     assert lines[2] == "| ss_cold | 47.25 | 0.851 |"
 
 
+def test_command_bench_runs_exclude_their_own_simulations(tmp_path):
+    print("a command bench's log, with a block simulation in a folder below it")
+    make_run(tmp_path, "tt", "sfdr_db = 55.2\n", bench="model", log="command.log")
+    inner = tmp_path / "spec" / "model" / "tt" / "pedestal"
+    inner.mkdir()
+    (inner / "run.log").write_text("spread_mv = 0.2\n")
+    found = report.runs(tmp_path, "model")
+    assert list(found) == ["tt"]
+    assert found["tt"] == {"sfdr_db": 55.2}
+
+
 def test_missing_figure_fails(tmp_path):
     make_run(tmp_path, "tt", "trim_error_mv = 0.63\n", "sfdr_db = garbled\n")
     with pytest.raises(report.ReportError, match="printed no sfdr_db"):
@@ -34,7 +46,7 @@ def test_missing_runs_fail(tmp_path):
     with pytest.raises(report.ReportError, match="no runs"):
         report.runs(tmp_path, "beat")
     (tmp_path / "spec" / "beat" / "tt").mkdir(parents=True)
-    with pytest.raises(report.ReportError, match="no run logs"):
+    with pytest.raises(report.ReportError, match="no run folders"):
         report.runs(tmp_path, "beat")
 
 

@@ -1,0 +1,466 @@
+"""Error-and-noise model of the sampling chain"""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rodscope import measure, trim
+
+BOLTZMANN = 1.380649e-23
+
+# beat conditions
+CLOCK_HZ = 100e6
+TONE_HZ = 99e6
+TONE_CENTRE = 0.35
+TONE_AMPLITUDE = 0.2
+RECORD_COUNT = 100
+TRACK_STEPS = 400
+
+# parameters that every corner's file must hold
+PARAMETERS = {
+    "corner": str, "temperature_c": float,
+    "levels_v": list, "plate_v": list, "vhold_v": list, "ybuf_v": list, "hold_v": list,
+    "track_levels_v": list, "track_bandwidth_hz": list, "track_time_s": float,
+    "settle_levels_v": list, "settle_tau_s": list, "window_s": float,
+    "amplifier_hold_v": list, "amplifier_out_v": list, "code": int, "untrimmed_offset_v": float, "lsb_v": float,
+    "amplifier_levels_v": list, "amplifier_bandwidth_hz": list, "step_to_read_s": float,
+    "c1_f": float, "c2_f": float, "clock_jitter_s": float,
+}
+
+# SFDR terms of the budget, each with its phase group
+TERMS = {
+    "pedestal": "level",
+    "follower": "level",
+    "output_sampler": "level",
+    "vhold": "level",
+    "amplifier": "level",
+    "switch_resistance": "rate",
+    "output_settling": "rate",
+    "amplifier_settling": "rate",
+}
+
+
+class ParameterError(Exception):
+    """A parameter file that is missing, unreadable or incomplete."""
+
+
+def load_parameters(path):
+    """Read and check one corner's parameter file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: parameter file not found")
+    try:
+        parameters = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ParameterError(f"{path}: unreadable parameter file ({error})") from error
+    if not isinstance(parameters, dict):
+        raise ParameterError(f"{path}: the parameter file holds no table")
+    for name, kind in PARAMETERS.items():
+        if name not in parameters:
+            raise ParameterError(f"{path}: no parameter {name}")
+        value = parameters[name]
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = parameters[name] = float(value)
+        if not isinstance(value, kind):
+            raise ParameterError(f"{path}: parameter {name} is not a {kind.__name__}")
+        if kind is float and not math.isfinite(value):
+            raise ParameterError(f"{path}: parameter {name} is not finite")
+        if kind is list and (len(value) < 3 or not all(isinstance(item, (int, float)) and math.isfinite(item)
+                                                        for item in value)):
+            raise ParameterError(f"{path}: parameter {name} needs at least three finite numbers")
+    pairs = (("levels_v", "plate_v"), ("levels_v", "vhold_v"), ("levels_v", "ybuf_v"), ("levels_v", "hold_v"),
+             ("track_levels_v", "track_bandwidth_hz"), ("settle_levels_v", "settle_tau_s"),
+             ("amplifier_hold_v", "amplifier_out_v"), ("amplifier_levels_v", "amplifier_bandwidth_hz"))
+    for first, second in pairs:
+        if len(parameters[first]) != len(parameters[second]):
+            raise ParameterError(f"{path}: {first} and {second} differ in length")
+    for name in ("track_time_s", "window_s", "c1_f", "c2_f", "step_to_read_s"):
+        if parameters[name] <= 0:
+            raise ParameterError(f"{path}: parameter {name} must be positive")
+    return parameters
+
+
+class Curve:
+    """A measured transfer curve, by polynomial fit, or the straight line through it."""
+
+    def __init__(self, inputs, outputs, degree=3, straight=False):
+        inputs = np.asarray(inputs, dtype=float)
+        outputs = np.asarray(outputs, dtype=float)
+        if straight:
+            degree = 1
+        order = np.argsort(inputs)
+        inputs, outputs = inputs[order], outputs[order]
+        if np.any(np.diff(inputs) <= 0):
+            raise ParameterError("curve inputs must differ")
+        self.coefficients = np.polyfit(inputs, outputs, min(degree, len(inputs) - 1))
+
+    def __call__(self, values):
+        return np.polyval(self.coefficients, values)
+
+    def slope(self, values):
+        return np.polyval(np.polyder(self.coefficients), values)
+
+
+class Chain:
+    """One corner's sampling chain, built from its block benches' parameters.
+
+    Each named term in straight is replaced by its straight-line fit (a static
+    curve) or by its mean time constant (a settling term), so it makes no
+    distortion.
+    """
+
+    def __init__(self, parameters, straight=()):
+        unknown = set(straight) - set(TERMS)
+        if unknown:
+            raise ValueError(f"unknown terms {sorted(unknown)}")
+        p = parameters
+        levels = np.asarray(p["levels_v"])
+        plate = np.asarray(p["plate_v"])
+        vhold = np.asarray(p["vhold_v"])
+
+        # first track-and-hold: y = sharing (vhold - x) + pedestal(x), where the
+        # sharing C1/(C1 + Cy) comes from the straight fits of y and vhold
+        plate_slope = np.polyfit(levels, plate, 1)[0]
+        vhold_slope = np.polyfit(levels, vhold, 1)[0]
+        self.sharing = -plate_slope / (1 - vhold_slope)
+        self.pedestal = Curve(levels, plate - self.sharing * vhold, straight="pedestal" in straight)
+        self.vhold = Curve(levels, vhold, straight="vhold" in straight)
+
+        # tracking time constant against the input level
+        track_levels = np.asarray(p["track_levels_v"])
+        track_tau = 1 / (2 * np.pi * np.asarray(p["track_bandwidth_hz"]))
+        if "switch_resistance" in straight:
+            track_tau = np.full_like(track_tau, track_tau.mean())
+        self.track_tau = Curve(track_levels, track_tau, degree=2)
+        self.track_time = p["track_time_s"]
+
+        # follower and second track-and-hold against their input levels
+        self.follower = Curve(plate, np.asarray(p["ybuf_v"]), straight="follower" in straight)
+        self.output_sampler = Curve(p["ybuf_v"], p["hold_v"], straight="output_sampler" in straight)
+        settle_tau = np.asarray(p["settle_tau_s"])
+        if "output_settling" in straight:
+            settle_tau = np.full_like(settle_tau, settle_tau.mean())
+        self.settle_tau = Curve(np.asarray(p["settle_levels_v"]), settle_tau, degree=2)
+        self.window = p["window_s"]
+
+        # output amplifier with the trim DAC at its trimmed code, once the trim
+        # is known, and its closed-loop time constant against the hold level
+        self.amplifier = None
+        if "amplifier_hold_v" in p:
+            self.amplifier = Curve(np.asarray(p["amplifier_hold_v"]), np.asarray(p["amplifier_out_v"]), degree=5,
+                                   straight="amplifier" in straight)
+            amplifier_tau = 1 / (2 * np.pi * np.asarray(p["amplifier_bandwidth_hz"]))
+            if "amplifier_settling" in straight:
+                amplifier_tau = np.full_like(amplifier_tau, amplifier_tau.mean())
+            self.amplifier_tau = Curve(np.asarray(p["amplifier_levels_v"]), amplifier_tau, degree=2)
+            self.step_to_read = p["step_to_read_s"]
+
+    def static_hold(self, level):
+        """C2's level for an input held at one level, as the calibration leg gives it."""
+        plate = self.pedestal(level) + self.sharing * self.vhold(level)
+        return float(self.output_sampler(self.follower(plate)))
+
+    def track(self, source, instants):
+        """Plate x at each sampling instant, tracking the source from vhold with tau(x).
+
+        dx/dt = (source(t) - x) / tau(x), stepped exponentially towards the
+        source at each step's midpoint, with tau taken half a step on.
+        """
+        instants = np.asarray(instants, dtype=float)
+        step = self.track_time / TRACK_STEPS
+        time = instants - self.track_time
+        x = self.vhold(source(time))
+        for _ in range(TRACK_STEPS):
+            target = source(time + 0.5 * step)
+            middle = target + (x - target) * np.exp(-0.5 * step / self.track_tau(x))
+            x = target + (x - target) * np.exp(-step / self.track_tau(middle))
+            time = time + step
+        return x
+
+    def sample(self, source, instants, kick=None):
+        """Output once a clock period for the given source, each stage in turn.
+
+        kick, if given, adds a voltage to the first plate (kT/C of C1) and to C2
+        (kT/C of C2), as two arrays; jitter moves the instants themselves.
+        """
+        x = self.track(source, instants)
+
+        # first track-and-hold and its follower
+        plate = self.pedestal(x) + self.sharing * self.vhold(x)
+        if kick is not None:
+            plate = plate + kick[0]
+        ybuf = self.follower(plate)
+
+        # second track-and-hold: C2 keeps the last sample and settles for one window
+        held = np.empty_like(ybuf)
+        last = ybuf[-1]
+        for index, level in enumerate(ybuf):
+            residue = math.exp(-self.window / float(self.settle_tau(level)))
+            last = level + (last - level) * residue
+            held[index] = last
+        hold = self.output_sampler(held)
+        if kick is not None:
+            hold = hold + kick[1]
+
+        # amplifier: out moves towards each new hold level with tau(hold) and
+        # is read a fixed time after C2 takes the step
+        settled = self.amplifier(hold)
+        tau = self.amplifier_tau(hold)
+        read = np.empty_like(settled)
+        out = settled[-1]
+        for index in range(len(settled)):
+            read[index] = settled[index] + (out - settled[index]) * math.exp(-self.step_to_read / tau[index])
+            out = settled[index] + (out - settled[index]) * math.exp(-1 / CLOCK_HZ / tau[index])
+        return read
+
+
+def tone(time):
+    return TONE_CENTRE + TONE_AMPLITUDE * np.sin(2 * np.pi * TONE_HZ * time)
+
+
+def instants(count=RECORD_COUNT):
+    return np.arange(count) / CLOCK_HZ
+
+
+def beat_record(parameters, straight=(), source=tone, count=RECORD_COUNT):
+    """The beat as the chain gives it: one output sample a clock period."""
+    chain = Chain(parameters, straight)
+    # run two records and keep the second, so C2 and the amplifier start from their own state
+    return chain.sample(source, instants(2 * count))[count:]
+
+
+def equivalent_time(count=RECORD_COUNT):
+    """Equivalent input time of each sample: each lands 1/100 of a tone period earlier."""
+    offset = instants(count) * TONE_HZ
+    return (offset - np.round(offset)) / TONE_HZ
+
+
+def spur_db(record):
+    """Largest spur against the fundamental, in dB, negative."""
+    return -measure.tone(record)["sfdr_db"]
+
+
+def terms(parameters):
+    """Each budget term alone: every other term straight."""
+    found = {}
+    for term in TERMS:
+        others = [other for other in TERMS if other != term]
+        found[term] = spur_db(beat_record(parameters, straight=others))
+    return found
+
+
+def group_sums(found):
+    """Linear sum within each phase group, then the two groups as powers."""
+    sums = {}
+    for group in ("level", "rate"):
+        amplitude = sum(10 ** (found[term] / 20) for term in TERMS if TERMS[term] == group)
+        sums[group] = 20 * math.log10(amplitude)
+    sums["total"] = 10 * math.log10(10 ** (sums["level"] / 10) + 10 ** (sums["rate"] / 10))
+    return sums
+
+
+def noise(parameters):
+    """Sampled noise at the output in volts rms: kT/C of C1 and C2, and clock jitter.
+
+    This is the noise of the samples that the beat reads, so the output
+    amplifier's partial settling is included; the noise row's estimate
+    counts kT/C in full instead.
+
+    C1's charge is frozen with the plate at ground, so its kT/C is taken on
+    C1 plus the plate's own capacitance Cy, from the first stage's gain
+    C1/(C1 + Cy). Jitter moves the sampling instant on the tone's slope, and
+    its figure is the clock pin's operating condition, because ngspice's
+    devices make no noise in a transient.
+    """
+    p = parameters
+    kelvin = p["temperature_c"] + 273.15
+    chain = Chain(p)
+    levels = np.asarray(p["levels_v"])
+    centre = float(np.mean(levels))
+    first_gain = abs(float(chain.pedestal.slope(centre) + chain.sharing * chain.vhold.slope(centre)))
+    plate_capacitance = p["c1_f"] / chain.sharing
+    plate = float(chain.pedestal(centre) + chain.sharing * chain.vhold(centre))
+    after_plate = abs(float(chain.follower.slope(plate)))
+    ybuf = float(chain.follower(plate))
+    after_c2 = abs(float(chain.output_sampler.slope(ybuf) * chain.amplifier.slope(chain.output_sampler(ybuf))))
+
+    # the amplifier reads each sample before it has settled, so a sample's
+    # noise reaches the output partly, and partly through the samples after it:
+    # read = (1 - c) h + c o, o following h through b = exp(-T/tau), c = exp(-d/tau)
+    tau = float(chain.amplifier_tau(chain.output_sampler(ybuf)))
+    settled = math.exp(-1 / CLOCK_HZ / tau)
+    read = math.exp(-chain.step_to_read / tau)
+    reading = math.sqrt((1 - read) ** 2 + read ** 2 * (1 - settled) / (1 + settled))
+    after_c2 *= reading
+
+    ktc1 = math.sqrt(BOLTZMANN * kelvin / plate_capacitance) * after_plate * after_c2
+    ktc2 = math.sqrt(BOLTZMANN * kelvin / p["c2_f"]) * after_c2
+    jitter = p["clock_jitter_s"]
+    slope_rms = 2 * np.pi * TONE_HZ * TONE_AMPLITUDE / math.sqrt(2)
+    jitter_noise = slope_rms * jitter * first_gain * after_plate * after_c2
+    return {"ktc1_v": ktc1, "ktc2_v": ktc2, "jitter_s": jitter, "jitter_v": jitter_noise,
+            "total_v": math.sqrt(ktc1 ** 2 + ktc2 ** 2 + jitter_noise ** 2),
+            "plate_capacitance_f": plate_capacitance, "first_gain": first_gain,
+            "gain_after_plate": after_plate * after_c2, "reading": reading}
+
+
+def long_record(parameters, periods, seed):
+    """A record over several beat periods with kT/C and jitter drawn per sample."""
+    count = RECORD_COUNT * periods
+    chain = Chain(parameters)
+    found = noise(parameters)
+    generator = np.random.default_rng(seed)
+    kelvin = parameters["temperature_c"] + 273.15
+
+    # draw each sampling instant's jitter and each capacitor's kT/C, with one
+    # quiet beat period ahead so that C2 and the amplifier start settled
+    lead = RECORD_COUNT
+    moments = instants(lead + count)
+    moments[lead:] += generator.normal(0.0, found["jitter_s"], count)
+    plate_kick = np.zeros(lead + count)
+    plate_kick[lead:] = generator.normal(0.0, math.sqrt(BOLTZMANN * kelvin / found["plate_capacitance_f"]), count)
+    c2_kick = np.zeros(lead + count)
+    c2_kick[lead:] = generator.normal(0.0, math.sqrt(BOLTZMANN * kelvin / parameters["c2_f"]), count)
+    return chain.sample(tone, moments, kick=(plate_kick, c2_kick))[lead:]
+
+
+def record_spectrum(record, periods):
+    """SFDR and SNR of a multi-period record, tone in bin periods."""
+    record = np.asarray(record, dtype=float)
+    found = measure.tone(record, fundamental_bin=periods)
+    amplitudes = found["amplitudes"].copy()
+    signal = amplitudes[periods]
+    harmonics = [periods * order for order in range(2, 6) if periods * order < len(amplitudes)]
+    floor = np.delete(amplitudes[1:], [periods - 1] + [h - 1 for h in harmonics])
+    noise_rms = math.sqrt(float(np.sum(floor ** 2)) / 2)
+    return {"sfdr_db": found["sfdr_db"], "snr_db": 20 * math.log10(signal / math.sqrt(2) / noise_rms),
+            "noise_uv": noise_rms * 1e6, "amplitudes": amplitudes}
+
+
+def report(parameters, out=sys.stdout):
+    """Print the model's figures as name = value lines, and its terms as a table."""
+    record = beat_record(parameters)
+    found = measure.tone(record)
+    budget = terms(parameters)
+    sums = group_sums(budget)
+    sampled = noise(parameters)
+
+    print(f"model of corner {parameters['corner']}, trimmed code {parameters['code']}", file=sys.stderr)
+    print(f"{'term':<20} {'group':<6} {'spur dB':>8}", file=sys.stderr)
+    for term, value in budget.items():
+        print(f"{term:<20} {TERMS[term]:<6} {value:8.1f}", file=sys.stderr)
+    for group in ("level", "rate", "total"):
+        print(f"{group + ' sum':<20} {'':<6} {sums[group]:8.1f}", file=sys.stderr)
+
+    figures = {"sfdr_db": found["sfdr_db"], "gain": found["amplitude"] / TONE_AMPLITUDE,
+               "worst_spur_bin": found["worst_bin"]}
+    figures.update({f"term_{term}_db": value for term, value in budget.items()})
+    figures.update({f"{group}_sum_db": value for group, value in sums.items()})
+    figures.update({"ktc1_uv": sampled["ktc1_v"] * 1e6, "ktc2_uv": sampled["ktc2_v"] * 1e6,
+                    "jitter_fs": sampled["jitter_s"] * 1e15, "jitter_uv": sampled["jitter_v"] * 1e6,
+                    "sampled_noise_uv": sampled["total_v"] * 1e6, "noise_reading": sampled["reading"]})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", file=out)
+    return figures
+
+
+def trim_statistics(parameters, samples, comparator_sigma, step_sigma, seed, spread=0.05):
+    """Trim error over many model samples at one corner.
+
+    Each sample draws its untrimmed offset uniformly within spread of the
+    corner's own, a comparator offset and the DAC's unit errors, runs the
+    search and keeps the output's distance from the target.
+    """
+    generator = np.random.default_rng(seed)
+    lsb = parameters["lsb_v"]
+    errors, codes = np.empty(samples), np.empty(samples, dtype=int)
+    for index in range(samples):
+        offset = parameters["untrimmed_offset_v"] + generator.uniform(-spread, spread)
+        comparator = generator.normal(0.0, comparator_sigma)
+        steps = trim.dac_steps(lsb, step_sigma, generator)
+        code = trim.search(lambda trial: trim.decision(trial, offset, lsb, comparator, steps))
+        codes[index] = code
+        errors[index] = abs(trim.output_level(code, offset, lsb, steps))
+    return errors, codes
+
+
+def sample_figures(out, bench, name):
+    """One figure of each mismatch sample of a signoff sim run folder."""
+    from rodscope import report
+    try:
+        found = report.runs(out, bench)
+    except report.ReportError as error:
+        raise ParameterError(str(error)) from error
+    values = [figures[name] for run, figures in found.items() if "sample" in run and name in figures]
+    if len(values) < 5:
+        raise ParameterError(f"{out}: {len(values)} mismatch samples of {bench}.{name}")
+    return np.asarray(values)
+
+
+def main(arguments):
+    import argparse
+    parser = argparse.ArgumentParser(prog="python3 -m rodscope.model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    show = commands.add_parser("report", help="figures and terms of one corner")
+    show.add_argument("parameters")
+    spectrum = commands.add_parser("spectrum", help="long record with noise and jitter")
+    spectrum.add_argument("parameters")
+    spectrum.add_argument("--periods", type=int, default=16)
+    spectrum.add_argument("--seed", type=int, default=1)
+    spectrum.add_argument("--record")
+    trimmed = commands.add_parser("trim", help="trim statistics over model samples")
+    trimmed.add_argument("parameters")
+    trimmed.add_argument("--comparator", required=True, help="signoff sim folder of the comparator's mismatch run")
+    trimmed.add_argument("--dac", required=True, help="signoff sim folder of the DAC's mismatch run")
+    trimmed.add_argument("--samples", type=int, default=1000)
+    trimmed.add_argument("--seed", type=int, default=1)
+    trimmed.add_argument("--limit-mv", type=float, default=10.0)
+    trimmed.add_argument("--record")
+    options = parser.parse_args(arguments)
+
+    try:
+        parameters = load_parameters(options.parameters)
+        if options.command == "report":
+            report(parameters)
+        elif options.command == "spectrum":
+            print(f"drawing {options.periods} beat periods with seed {options.seed}", file=sys.stderr)
+            record = long_record(parameters, options.periods, options.seed)
+            found = record_spectrum(record, options.periods)
+            if options.record:
+                np.savetxt(options.record, record, fmt="%.7f")
+            print(f"corner = {parameters['corner']}")
+            for name in ("sfdr_db", "snr_db", "noise_uv"):
+                print(f"{name} = {found[name]:.6g}")
+        else:
+            offsets = sample_figures(options.comparator, "comparator", "offset_mv")
+            ranges = sample_figures(options.dac, "dac", "range_up_mv")
+            comparator_sigma = float(np.std(offsets, ddof=1))
+            # code 0 against 128 is bit 7 alone, 128 units, so one unit's
+            # relative spread is the range's times the square root of 128
+            step_sigma = float(np.std(ranges, ddof=1) / np.mean(ranges)) * math.sqrt(trim.MID_CODE)
+            print(f"comparator sigma {comparator_sigma:.3f} mV over {len(offsets)} samples, "
+                  f"DAC unit sigma {step_sigma * 100:.2f} % from {len(ranges)} samples", file=sys.stderr)
+            errors, codes = trim_statistics(parameters, options.samples, comparator_sigma * 1e-3, step_sigma,
+                                            options.seed)
+            errors_mv = errors * 1e3
+            if options.record:
+                np.savetxt(options.record, np.column_stack([codes, errors_mv]), fmt=["%d", "%.4f"],
+                           header="code error_mv")
+            print(f"corner = {parameters['corner']}")
+            print(f"samples = {options.samples}")
+            print(f"comparator_sigma_mv = {comparator_sigma:.6g}")
+            print(f"dac_unit_sigma_pct = {step_sigma * 100:.6g}")
+            print(f"lsb_mv = {parameters['lsb_v'] * 1e3:.6g}")
+            print(f"error_mean_mv = {errors_mv.mean():.6g}")
+            print(f"error_p999_mv = {np.percentile(errors_mv, 99.9):.6g}")
+            print(f"error_max_mv = {errors_mv.max():.6g}")
+            print(f"over_limit = {int(np.sum(errors_mv > options.limit_mv))}")
+    except (ParameterError, OSError, KeyError, measure.MeasurementError) as error:
+        sys.exit(f"model: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
