@@ -61,8 +61,8 @@ First review
      - blocks centring at ss_cold
      - The DAC reference is vtarget across a res_high_po copy of Rf's unit.
      - ``dac_range.sp`` at every corner (rows ``dac_range_up`` and ``dac_range_down``).
-       The logic bench cases ending at codes 0 and 255 come with the logic bench, which is not
-       built yet.
+       The logic bench (row ``logic_bench``) runs 41 searches that end at code 0 and 41 that
+       end at code 255 among its 1037 cases.
    * - R7
      - Rf = 10 kohm, the DAC and the amplifier give up to 224 uV at 105 C.
      - degrades noise margin
@@ -72,8 +72,9 @@ First review
      - The beat runs backwards in time, which the first text of the plan got wrong.
      - wrong description
      - The output is stated as -vin(-t) in equivalent time.
-     - The README states it. The model's sawtooth test comes with the model, which is not built
-       yet.
+     - The datasheet states it. ``tests/test_model.py`` samples a rising sawtooth through the
+       model and requires the record to match -vin(-t) and to fail against the inverted or the
+       forward copy.
    * - R9
      - The trim starts while bias and vhold still settle.
      - degrades trim margin
@@ -171,7 +172,9 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C
      - degrades sfdr margin
      - The budget sums each phase group linearly and the groups as powers.
      - ``make node-table`` samples y, ybuf, hold and out once a period at every corner; the
-       table and its reading against the budget are in the section "Node table" below.
+       table and its reading against the budget are in the section "Node table" below. The
+       model bench prints each term of the budget, each group's linear sum and the total at
+       every corner (``make model-table``, section "Model against the transistors").
    * - F3
      - The switch resistance changed by 20.1 ohm at ss_cold and 29.5 ohm at ss_hot against
        15 ohm, and ybuf's SFDR was 8 dB under y's at ss_cold.
@@ -408,3 +411,113 @@ are 4.86 mV at ss_cold, 3.40 mV at ff_hot and 4.56 mV at tt (``signoff sim`` at 
 the specification's 10 mV and the plan's 8 mV. The offsets before trim are 102.5 to 131.7 mV at
 ss_cold, 64.8 to 86.1 mV at ff_hot and 83.9 to 108.2 mV at tt, and the final codes 168 to 181,
 150 to 160 and 160 to 171 respectively. Its generated record is kept under doc/records.
+
+Review of the model and the trim logic
+--------------------------------------
+
+The error-and-noise model, the trim logic's benches and flow, and the planted faults were reviewed
+after they were built: the diffs of every new and changed file were read, the model bench was run
+at every corner with the core extracted, and the model was set against the transistor node table
+term by term. Each finding below has the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A model of static curves alone gave 56.9 dB at tt against the transistors' 51.3 dB.
+     - blocks model_agreement
+     - The output amplifier's closed-loop time constant is swept over the hold level, and the
+       model reads the output at the beat's phase, 7.85 ns after C2 takes its step (new rate
+       term ``amplifier_settling``).
+     - The model bench at tt (row ``model_agreement``); Design failures, "Model 5.6 dB above the
+       transistors at typical".
+   * - M2
+     - Read in the middle of the track phase or averaged over the period, C2's static curve
+       either leaves ff_hot 6.8 dB under the transistors or tt 3.4 dB over them.
+     - degrades model trust
+     - C2 is read 0.5 ns after phi2e falls, the gate's charge as the budget defines it. The share
+       of the window in what the amplifier sees is not modelled, and the section below gives the
+       model's distance from the transistors at every corner.
+     - ``make model-table``; Design failures, "Model's C2 reading and its first planted fault".
+   * - M3
+     - At ss_cold the model is 3.8 dB above the transistors, where the node table puts the loss
+       between hold and out (53.1 to 45.8 dB) and the model's two amplifier terms give
+       -59.9 and -52.2 dB.
+     - degrades model trust at ss_cold
+     - None yet. The amplifier's large-signal settling and its pull on C2 while it settles are
+       not in the model.
+     - ``make model-table`` beside ``make node-table``.
+   * - M4
+     - C2's dummies clocked in phase with the gate raise the model's gain at ss_cold from 0.824
+       to 1.049, just inside the function row's 1.05. By hand it was run at ss_cold alone, where
+       the model SFDR falls to 39.6 dB.
+     - the fault is caught at one corner
+     - The fault ``output_dummies_in_phase`` is aimed at the row ``model_sfdr`` (42 dB at every
+       corner).
+     - The whole sign-off's fault check.
+   * - M5
+     - The stock flow buffers ``decision`` with a 0.57 ns delay cell, inside its 3.9 ns window
+       from the comparator's decision to the search's step.
+     - degrades setup slack
+     - None needed: the worst setup slack is 2.44 ns at the slow corner with a 5 % derate.
+     - The flow bench (row ``logic_setup``).
+
+Model against the transistors
+-----------------------------
+
+``make model-table`` runs the model bench at every corner with the core extracted. Its terms set
+beside the node table (``make node-table``, transistors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model SFDR
+     - Transistor SFDR
+     - Level sum
+     - Rate sum
+     - Largest terms
+     - Node table: hold, out
+   * - tt
+     - 52.5 dB
+     - 51.3 dB
+     - -53.1 dB
+     - -54.5 dB
+     - C2's gate charge -60.0, amplifier settling -57.7
+     - 52.6, 51.3 dB
+   * - ss_cold
+     - 49.6 dB
+     - 45.8 dB
+     - -49.5 dB
+     - -50.9 dB
+     - amplifier settling -52.3, amplifier -59.9, C2's gate charge -59.6
+     - 53.1, 45.8 dB
+   * - ss_hot
+     - 45.0 dB
+     - 47.7 dB
+     - -43.9 dB
+     - -49.1 dB
+     - C2's gate charge -51.0, amplifier -51.8, amplifier settling -51.9
+     - 49.7, 47.7 dB
+   * - ff_hot
+     - 43.3 dB
+     - 50.1 dB
+     - -42.5 dB
+     - -54.5 dB
+     - C2's gate charge -44.3
+     - 42.8, 50.1 dB
+
+The model and the node table agree on where the loss lies: the second track-and-hold at tt,
+ss_hot and ff_hot, and the output amplifier at ss_cold. They disagree on how much of the hold
+node reaches the output. At ff_hot the hold node reads 42.8 dB and the output 50.1 dB, so the
+amplifier passes on only part of C2's gate charge, and the model, which passes all of it on, is
+6.8 dB low. At ss_cold the model's amplifier terms leave it 3.8 dB high (finding M3). The budget's
+own total at the ss corners was -49.9 dB; the model's group sums give -47.1 dB at ss_cold and
+-42.8 dB at ss_hot, with the second track-and-hold's charge and the amplifier over their lines
+(-68 and -80 dB).

@@ -208,3 +208,37 @@ Checked in a deck: signoff expands `$ROOT` in a bench deck and in the files it i
 card now sits in `benches/search_model.inc`, which the beat, trim and trim_logic decks include,
 and the path is `$ROOT/build/rtl/trim_search.vvp`. The cell file names the card only in a
 comment. Since the deck form works, no pending row for the tool was needed.
+
+## Model 5.6 dB above the transistors at typical
+The first model built the chain from static curves alone (the held levels of the pedestal bench,
+the amplifier's DC transfer at the trimmed code) with the tracking and C2 time constants as the
+only dynamic terms. It gave 56.9 dB at tt against the transistor beat's 51.3 dB, and 56.2 dB at
+ss_cold against 45.8 dB. The node table put the loss after ybuf, and the static output-sampler
+term (-60 dB) could not explain it. The beat reads `out` 7.85 ns after C2 takes each step, while
+the amplifier's closed loop has a time constant near 9.5 ns, so about half of each step is still
+settling when it is read, and the closed-loop bandwidth moves from 16.1 to 17.6 MHz over the
+hold levels (typical). The amplifier deck now sweeps the closed-loop bandwidth over nine hold
+levels, the clock bench prints where phi2e rises in the period, and the model moves the output
+towards each new hold level with that time constant and reads it at the beat's phase. The new
+rate term is -57.7 dB at tt and -52.3 dB at ss_cold. The model then gave 52.5 dB at tt (1.2 dB
+from the transistors) and 49.7 dB at ss_cold (3.9 dB above them). A transistor beat with
+reltol 1e-4 gave 51.1 dB at tt against 51.3 dB at the default, so the transistor figure itself
+had converged.
+
+## Model's C2 reading and its first planted fault
+The pedestal bench first read C2 in the middle of the next track phase, as the node table does.
+At ff_hot that gave an output-sampler term of -44.3 dB and a model SFDR of 43.4 dB against the
+transistors' 50.1 dB, while the node table's own hold column reads 42.8 dB there, so the static
+curve agrees with the hold node and the output amplifier passes less of it on. Averaging C2 over
+the whole period, window included, brought ff_hot to 48.4 dB but tt to 54.7 dB against 51.3 dB,
+outside the 3 dB of the row model_agreement. A waveform of hold at ff_hot showed it flat within
+0.1 mV from 0.5 ns after phi2e falls to the next window, so the mid-track reading held the
+gate's charge and nothing else. The bench now reads C2 0.5 ns after phi2e falls, the gate's
+charge as the budget's injection term defines it, which gives the mid-track curve within 0.1 mV
+and 52.5 dB at tt. With the averaged reading, the planted fault
+of C2's dummies clocked in phase with the gate left the model at 47.1 dB at ss_cold, above the
+row's 42 dB, while the gain rose from 0.81 to 0.94. A second candidate, C2 left with one unit,
+gave 36.6 dB. With the reading after closing, the dummies give 39.6 dB at ss_cold and the C2
+candidate 34.8 dB, so the dummy fault is kept as the model's fault and the C2 candidate was
+dropped to keep CI short. The share of the window in what the amplifier sees is not modelled,
+which leaves the model 6.8 dB under the transistors at ff_hot.

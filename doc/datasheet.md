@@ -1,0 +1,279 @@
+# rodscope datasheet
+
+rodscope is an on-die equivalent-time waveform sampler in SKY130 (sky130A). It watches a fast
+periodic waveform on the chip, such as a divided supply tap during a repeating workload, and hands
+a slow on-die ADC a copy of it slowed down a hundred times. A 99 MHz periodic input is sampled at
+100 MHz by a bottom-plate track-and-hold, buffered, held again and driven into 2 pF as a 1 MHz
+beat. A start-up trim removes the constant pedestal and level shift of the chain, so the beat is
+centred on the trim target.
+
+## Block diagram
+
+```
+ vin --200R--+                                                        +-- trim DAC <-- code[7:0]
+             | mux   M1          C1                      TG            |                    ^
+ vcal -------+--o---/ --- x ---||--- y --[follower]-- ybuf --/-- hold --[amp + Rf]-- out --+ |
+                   vhold --/ (M3)    |                      |                           |   |
+                                    M2 to vss              C2                    [comparator]--> trim logic
+                                                                                     vtarget
+ clk ----> clock generator: phi1, phi1e, phi2, phi2e and complements         trim_clk, rst_n --> trim logic
+ vtarget --> bias reference: bias currents, vhold amplifier with its follower replica
+```
+
+| block | contents |
+|---|---|
+| first track-and-hold | transmission-gate mux (signal or vcal), M1 nfet_01v8_lvt 128 um, M2 bottom-plate switch on phi1e, M3 to vhold on phi2, C1 of eight 53 fF MIM units (0.42 pF) |
+| follower | pfet_01v8_lvt source follower in its own n-well, 160 uA from a common-centroid current source |
+| second track-and-hold | lvt transmission gate on phi2e with half-size dummies, C2 of six MIM units (0.32 pF) |
+| output amplifier | two-stage Miller amplifier in unity gain through a 5 kohm res_high_po feedback resistor |
+| trim DAC | 8-bit binary current DAC into the amplifier's inverting input, ±300 mV at the output |
+| clock generator | non-overlapping phases with an uneven split, early phi1e, RC-delayed phi2e |
+| comparator | preamplified latch, strobed by trim_clk |
+| bias reference | constant-gm reference with start-up, vhold amplifier with a follower replica |
+| trim logic | 8-step successive-approximation search (SystemVerilog) |
+
+The first track-and-hold and the follower are drawn (Magic, the kit's device generators); the
+other blocks are schematics.
+
+## Clock phases
+
+The clock splits each 10 ns period unevenly. The falling edge of `clk` opens M2 (phi1e) two
+gates after the pin, which fixes the sampling instant, and M1 (phi1) opens three gates later.
+phi2 then joins x to vhold and C1's plate y, buffered, drives C2 through the transmission gate
+on phi2e, which rises an RC delay after phi1 falls, once ybuf has settled. Phase 2 ends an RC
+delay after the rising clock edge: phi2e falls first, then phi2, and phi1 tracks until the next
+falling edge. `clocks.sp` (schematic clock generator with the extracted core as its load) gives:
+
+| corner | phi1 | phi2 | phi2 to phi2e | phi2e high | phi2e ahead of phi2 | phi1e ahead of phi1 | C2 time constant | window over it |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.24 ns | 5.99 ns | 1.18 ns | 4.64 ns | 154 ps | 350 ps | 0.64 ns | 7.3 |
+| ss_cold | 3.00 ns | 5.77 ns | 1.14 ns | 4.36 ns | 263 ps | 592 ps | 0.86 ns | 5.1 |
+| ss_hot | 2.72 ns | 6.11 ns | 1.43 ns | 4.45 ns | 207 ps | 498 ps | 0.83 ns | 5.4 |
+| ff_hot | 3.41 ns | 5.98 ns | 1.12 ns | 4.71 ns | 117 ps | 292 ps | 0.52 ns | 9.0 |
+
+The gaps between phi1 and phi2 are 0.20 ns at ff_hot and 0.43 ns at ss_cold at half the supply,
+and phi2e and its complement close within 37 ps of each other at every corner.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vin | input | signal, 0.15 to 0.55 V, from a 200 ohm source |
+| vcal | input | calibration level, 0.35 V, from 50 ohm or less (C1 draws about 15 uA from it while the calibration leg is selected) |
+| vtarget | input | trim target, 0.9 V, high impedance |
+| clk | input | 100 MHz sample clock, 50 % duty |
+| trim_clk | input | 10 MHz trim clock |
+| rst_n | input | low holds the trim logic in reset, the rising edge starts a trim |
+| out | output | beat, -vin(-t) about 0.9 V in equivalent time, into 2 pF |
+| done | output | high once the trim has finished and the signal is selected |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply vdd | 1.62 to 1.98 V |
+| temperature | -40 to 105 C |
+| input vin | 0.15 to 0.55 V, at most 0.4 V peak to peak, 99 MHz, from 200 ohm |
+| sample clock clk | 100 MHz, 50 % duty, edges of 100 ps, jitter at most 2 ps rms |
+| trim clock trim_clk | 10 MHz |
+| vcal | 0.35 V from 50 ohm or less |
+| vtarget | 0.9 V |
+| load on out | 2 pF |
+| rst_n | released at least 0.5 us after the supply has settled |
+
+The clock jitter line is the figure that the model assumes for the clock you supply. The on-chip
+clock path adds its own jitter, which is not estimated, because ngspice's devices make no noise in
+a transient.
+
+## Equivalent time
+
+Each sample lands 1/100 of an input period earlier on the waveform than the one before
+(100 MHz samples of a 99 MHz input), and the signal path inverts. Sample k therefore holds the
+input at the equivalent time -k x 101 ps, and the output is
+
+    out(k) = 0.9 V - G (vin(-k x 101 ps) - vcal)
+
+where G is the beat gain (0.81 to 0.82). One hundred samples, 1 us, cover one input period. Your
+ADC must read the record in reverse order, and invert it, to see the input's shape. The model
+reproduces this with a sawtooth (`tests/test_model.py`).
+
+## Trim sequence
+
+| step | time | what happens |
+|---|---|---|
+| power-up | 0 to 0.5 us | bias and vhold settle (256 ns at tt, 297 ns at ss_cold to within 1 mV) |
+| reset | rst_n low | code 128, vcal selected, done low |
+| start | rst_n rises | the search waits one trim_clk falling edge |
+| search | 8 trim_clk periods | each falling edge strobes the comparator; 5.2 to 8.2 ns later the search keeps or clears the bit under trial and tries the next |
+| hold | 1 period | the last code settles |
+| done | after about 1 us | the signal is selected and done rises |
+
+The comparator asks whether `out` is above `vtarget`. The search keeps the trial bit when it is,
+because a higher code pulls the output down by one step of about 2.4 mV (the DAC covers at least
+300 mV each way from code 128). Each code therefore has almost a whole 100 ns period to settle
+before the next strobe. While vcal is selected, x settles to the vcal pin within 0.05 mV in the
+track phase, so the trim sees the same sampler that the signal does. The trim removes offsets of
+up to about ±300 mV, and an offset beyond that ends the search at code 0 or 255.
+
+In simulation the search's reset acts on the falling edge of `rst_n`, because Icarus sees no
+edge on a level held low from time zero. The benches therefore start `rst_n` high and pull it low
+at 50 ns.
+
+## Electrical characteristics
+
+Every row of the specification and every row that the project adds is listed, at the four
+corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_hot
+(1.98 V, 105 C). Typical is the tt figure; worst is the figure nearest its limit, with its
+corner. The source says what was simulated:
+
+- extracted: the first track-and-hold and the follower from the drawn layout (capacitance only),
+  every other block as its schematic with junction areas and estimated wire loads;
+- schematic: the bench holds no drawn block;
+- model: the error-and-noise model, with its parameters from block benches at the same corner;
+- Icarus and OpenROAD: the trim logic's own benches and its routed netlist.
+
+The run is the command that made the figure on 2026-12-25, a `signoff sim` of the bench named
+(`signoff sim signoff/rodscope.toml BENCH --corner CORNER`) or a make target. The whole sign-off
+(`make test`) judges the same rows again on every landing.
+
+### Signal path
+
+| row | limit | typical | worst | source | run |
+|---|---|---|---|---|---|
+| sfdr: beat SFDR, 0.4 Vpp at 99 MHz | at least 42 dB | 51.3 dB | 45.8 dB (ss_cold) | extracted | beat, `make node-table` |
+| sfdr_margin: the same with 3 dB to spare | at least 45 dB | 51.3 dB | 45.8 dB (ss_cold) | extracted | beat, `make node-table` |
+| sfdr_stretch (stretch) | at least 50 dB at tt | 51.3 dB | | extracted | beat |
+| function_tt, function: beat gain | 0.8 to 1.05 | 0.817 | 0.813 (ff_hot) | extracted | beat, `make node-table` |
+| bandwidth: tracking into the buffer | at least 300 MHz | 603 MHz | 511 MHz (ss_hot) | extracted | track |
+| switch_resistance_change: M1 and mux over 0.15 to 0.55 V | at most 12 ohm at tt | 6.8 ohm | | extracted | track |
+| switch_resistance_change_ss: the same at the slow corners | at most 15 ohm | | 19.5 ohm (ss_hot), not met | extracted | track |
+| pedestal_spread (stretch): first track-and-hold over the input range | at most 1 mV | 0.19 mV | 0.19 mV (tt) | extracted | pedestal |
+| plate_lowest: lowest y while it floats | at least -0.3 V | -0.194 V | -0.216 V (ff_hot) | extracted | pedestal |
+| noise: output noise estimate, .noise plus kT/C of C1 and C2 | at most 400 uV rms | 332 uV | 394 uV (ff_hot) | extracted | noise |
+| noise_budget: the same against the plan's budget | at most 360 uV rms | 332 uV | 394 uV (ff_hot), not met | extracted | noise |
+| power: supply power while sampling | at most 2.2 mW at tt | 1.70 mW | | extracted | beat |
+
+The noise figures are estimates: ngspice has no periodic noise analysis, so the bench adds the
+.noise of the output path in hold to kT/C of both hold capacitors.
+
+![beat record and spectrum at ss_cold](plots/beat_spectrum.png)
+
+The beat record above is the output sampled once a period at the worst corner (ss_cold, core
+extracted), in the order that the ADC reads it, with its spectrum. Below is the tracking response
+across C1 at the five input levels at tt.
+
+![tracking response](plots/tracking.png)
+
+### Model
+
+| row | limit | typical | worst | source | run |
+|---|---|---|---|---|---|
+| model_agreement: model SFDR against the transistor beat, same tone | at most 3 dB at tt | 1.18 dB (model 52.50, transistors 51.31 dB) | | model and extracted | model |
+| model_sfdr: model beat SFDR | at least 42 dB | 52.5 dB | 43.3 dB (ff_hot) | model | model, `make model-table` |
+
+The model (`rodscope/model.py`) rebuilds the beat from block benches at the same corner: the
+held levels of the first track-and-hold, the follower and C2 over nine DC inputs, the tracking
+bandwidth at five levels, C2's time constant and window from the clock bench, the amplifier's
+DC transfer and closed-loop bandwidth at the trimmed code, and C1 and C2 from the kit's MIM
+model. It samples the tone once a period through those curves, so it reproduces the inversion and
+the time reversal, and it prints each term of the SFDR budget with every other term made straight.
+Level terms add linearly, rate terms add linearly, and the two groups add as powers.
+
+| corner | model SFDR | transistor SFDR (extracted) | largest model term |
+|---|---|---|---|
+| tt | 52.5 dB | 51.3 dB | C2's gate charge, -60.0 dB |
+| ss_cold | 49.6 dB | 45.8 dB | amplifier settling, -52.3 dB |
+| ss_hot | 45.0 dB | 47.7 dB | amplifier, -51.8 dB, and C2's gate charge, -51.0 dB |
+| ff_hot | 43.3 dB | 50.1 dB | C2's gate charge, -44.3 dB |
+
+The model agrees with the transistors within 1.2 dB at typical, where the specification compares
+them, and within 6.8 dB at the other corners. At ff_hot it reads C2's gate charge in full, while
+the amplifier also sees hold during the window, when C2 follows ybuf and carries no gate charge.
+At ss_cold the output amplifier loses more than its two model terms explain. Every term and sum
+at every corner is in doc/records/model_table.md (`make model-table`).
+
+The long records come from the model (`make model-records`, doc/records/model_records.md). Over
+16 beat periods with kT/C of C1 and C2 and 2 ps rms of clock jitter drawn for every sample, the
+SFDR stays within 0.1 dB of the noiseless record and the noise of the read samples is 99 to
+172 uV rms (SNR 56.6 to 61.4 dB). Over 1000 model trims at tt, with the comparator's offset
+(1.11 mV sigma) and the DAC's unit spread (8.2 %) taken from their own 20-sample mismatch runs,
+the worst output error is 6.4 mV and none exceeds the specification's 10 mV.
+
+![model trim histogram](plots/trim_histogram.png)
+
+### Output amplifier, trim and references
+
+| row | limit | typical | worst | source | run |
+|---|---|---|---|---|---|
+| trim: output from vtarget after trim, 20 mismatch samples | at most 10 mV at tt | 4.56 mV worst of 20 | 4.86 mV (ss_cold), 3.40 mV (ff_hot) | extracted | trim, `make mismatch` |
+| trim_target: the same in the beat run, vcal still selected | at most 10 mV | 0.90 mV | 1.38 mV (ss_hot) | extracted | beat |
+| phase_margin: output amplifier into 2 pF | at least 55 degrees | 74.5 | 69.1 (ff_hot) | schematic | loop |
+| dac_phase_margin: DAC reference loop | at least 55 degrees | 81.6 | 78.4 (ss_cold) | schematic | loop |
+| amplifier_window_low: lowest input the amplifier follows | at most 0.85 V | 0.592 V | 0.647 V (ff_hot) | schematic | loop |
+| amplifier_window_high: highest input the amplifier follows | at least 1.25 V | 1.380 V | 1.380 V (tt) | schematic | loop |
+| dac_range_up, dac_range_down: output step from code 128 to 0 and to 255 | at least 300 mV | 316.9, 314.0 mV | 315.8 (ss_hot), 312.1 mV (ff_hot) | schematic | dac |
+| comparator_offset: sigma over 20 mismatch samples | at most 1.5 mV | 1.11 mV | 1.20 mV (ff_hot) | schematic | comparator |
+| comparator_headroom: tail above its saturation voltage | at least 0 mV | | 72.8 mV (ss_cold) | schematic | comparator |
+| vhold_impedance: at 100 MHz with its decoupling | at most 500 ohm | 130 ohm | 150 ohm (ff_hot) | schematic | vhold |
+| vhold_phase_margin | at least 55 degrees | 84.9 | 83.1 (ff_hot) | schematic | vhold |
+| startup: reference current 5 us after a 10 us supply ramp | at least 1 uA | 9.91 uA | 6.44 uA (ss_cold) | schematic | startup |
+| vhold_settling: within 1 mV after a 100 ns supply step | at most 500 ns | 256 ns | 297 ns (ss_cold) | schematic | startup |
+
+### Clocks
+
+| row | limit | typical | worst | source | run |
+|---|---|---|---|---|---|
+| clock_phi1e_early: phi1e falls ahead of phi1 | at least 100 ps | 350 ps | 292 ps (ff_hot) | extracted | clocks |
+| clock_phi2e_delay: phi2e rises after phi2 | at least 1 ns | 1.18 ns | 1.12 ns (ff_hot) | extracted | clocks |
+| clock_phi2e_early: phi2e falls ahead of phi2 | at least 100 ps | 154 ps | 117 ps (ff_hot) | extracted | clocks |
+| clock_phi2e_high: C2's settling window | at least 4 ns | 4.64 ns | 4.36 ns (ss_cold) | extracted | clocks |
+| clock_settling_ratio: window over C2's time constant | at least 5 | 7.3 | 5.1 (ss_cold) | extracted | clocks |
+| clock_cal_settle: x against the vcal pin before phi1e falls | at most 0.5 mV | 0.003 mV | 0.048 mV (ss_hot) | extracted | clocks |
+
+### Trim logic
+
+| row | limit | figure | source | run |
+|---|---|---|---|---|
+| trim_strobe_delay: search step after the comparator strobe | at least 2 ns | 6.1 ns at tt, 5.5 ns worst (ff_hot) | schematic (kit cells, Icarus) | trim_logic |
+| logic_bench: failed checks over 1037 cases from the model's comparator | 0 | 0 | Icarus | logic |
+| logic_reset: outputs unknown after reset | 0 | 0 | Icarus | logic |
+| logic_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 2.439 ns (slow) | OpenROAD, routed | flow |
+| logic_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.253 ns (fast) | OpenROAD, routed | flow |
+| logic_derate | at least 5 % | 5 % | OpenROAD | flow |
+| logic_routed: router and antenna violations | 0 | 0 | OpenROAD, routed | flow |
+
+The flow runs the kit's stock OpenROAD flow on sky130hd through routing and times the routed
+search at ss_n40C_1v60 and ff_n40C_1v95, one corner at a time. Its SDC times the search's clock
+as the circuit gives it, the RC-delayed copy of trim_clk's falling edge, with the comparator's
+decision arriving 1.3 ns after the strobe and 60 ns left for the output to settle before the
+next strobe.
+
+### Drawn core
+
+![drawn core](core_layout.png)
+
+The drawn core alone passes its own configuration (`signoff run signoff/rodscope_core.toml`):
+no DRC errors in the kit's KLayout deck and Magic's rules, an LVS match for both cells in
+Netgen, and the tracking bandwidth row at 511 MHz worst (ss_hot, extracted).
+
+The plots are drawn by `make plots` (`rodscope/plots.py`) from the run folders that the whole
+sign-off leaves under build/signoff/rodscope and from the model records; the core picture is
+drawn by `make layout-png` from the GDS that `make layout` writes.
+
+## Records
+
+The runs too long for every landing are make targets. Each writes a generated table under
+doc/records that names its command and what was simulated.
+
+| record | target | contents |
+|---|---|---|
+| node_table.md | `make node-table` | beat SFDR at y, ybuf, hold and out and the gain, every corner |
+| step_check.md | `make step-check` | the beat at ss_cold at 0.1 ns and 50 ps steps (45.81 and 46.59 dB) |
+| mismatch.md | `make mismatch` | the trim over 20 mismatch samples at ss_cold and ff_hot |
+| crossings.md | `make crossings` | each block bench at ss_cold and the range crossings |
+| model_table.md | `make model-table` | the model's terms, sums, noise and code, every corner |
+| model_records.md | `make model-records` | the model's long spectra and 1000 trims |
+
+In the extracted beat the search ends at codes 153 to 173 with `done` high, and vhold ripples by
+30 to 37 mV peak to peak each period.
