@@ -7,12 +7,16 @@ Rsource source vin 200
 
 .include benches/stimulus.inc
 
+* time step
+.param step=0.1n
+.csparam tstep={step}
+
 .control
 set num_threads=1
 save v(out) v(vtarget) v(vdd)
 + v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7)
 * Steps of 0.1 ns gave the same trimmed level as 25 ps within 0.1 mV.
-tran 0.1n 1.45u 0 0.1n
+tran $&tstep 1.45u 0 $&tstep
 
 * offset at mid code before the search
 meas tran out_untrimmed avg v(out) from=0.40u to=0.45u

@@ -467,6 +467,13 @@ term by term. Each finding below has the run that covers it.
      - degrades setup slack
      - None needed: the worst setup slack is 2.44 ns at the slow corner with a 5 % derate.
      - The flow bench (row ``logic_setup``).
+   * - M6
+     - The comparison beat holds the model's trim code (163) while the transistor search ends at
+       164, and one code moves the transistor SFDR at tt by 1.4 dB (52.5 and 51.1 dB).
+     - degrades model_agreement's meaning
+     - The datasheet gives both figures beside the beat bench's 51.3 dB; the model's own code is
+       kept because the model predicts the chain at the code that it computes.
+     - The model bench at tt; ``beat_coded.sp`` run by hand at codes 163 and 164.
 
 Model against the transistors
 -----------------------------

@@ -17,7 +17,8 @@ VCAL = 0.35
 VTARGET = 0.9
 CLOCK_JITTER_S = 2e-12
 AGREEMENT_CORNERS = ("tt",)
-WORKERS = 3
+WORKERS = 2
+CODED_RECORD_START = 1.006e-6
 CAPACITORS = {"c1_f": ("input_sampler", {"x", "y"}), "c2_f": ("output_sampler", {"hold", "vss"})}
 NUMBER = r"([-+0-9.eE]+)"
 
@@ -43,16 +44,32 @@ def expand(lines):
     return body
 
 
-def deck(bench, folder, header, netlist, code=None):
-    """Copy a bench deck for this folder: the corner's header and cells, absolute paths."""
+def deck(bench, folder, header, netlist, code=None, top=None):
+    """Copy a bench deck for this folder: the corner's header and cells, absolute paths.
+
+    top, if given, stands in for the top level circuits/rodscope.spice.
+    """
     lines = (ROOT / "benches" / bench).read_text().splitlines()
     body = expand(lines[1:])
+    if top is not None:
+        body = [f".include {top}" if line == f".include {ROOT}/circuits/rodscope.spice" else line for line in body]
     if code is not None:
         body = [f".param code={code}" if line.startswith(".param code=") else line for line in body]
     folder.mkdir(parents=True, exist_ok=True)
     text = [lines[0], f".include {header}", f".include {netlist}", *body]
     (folder / "deck.sp").write_text("\n".join(text) + "\n")
     return folder / "deck.sp"
+
+
+def coded_top(folder):
+    """The top level with the search's cell replaced by the code-holding trim_hold."""
+    text = (ROOT / "circuits" / "rodscope.spice").read_text()
+    changed, count = re.subn(r"^(Xlogic .*) trim_logic$", r"\1 trim_hold", text, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError("circuits/rodscope.spice: no single Xlogic instance of trim_logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "rodscope_coded.spice").write_text(changed)
+    return folder / "rodscope_coded.spice"
 
 
 def simulate(path):
@@ -181,16 +198,14 @@ def main():
     log(f"model bench at {corner} in {folder}")
 
     try:
-        # run the block benches, and the transistor beat where the model is compared
         with ThreadPoolExecutor(WORKERS) as pool:
-            jobs = {name: pool.submit(simulate, deck(bench, folder / name, header, netlist))
-                    for name, bench in (("pedestal", "pedestal.sp"), ("clocks", "clocks.sp"),
-                                        ("track", "track_bandwidth.sp"))}
-            if corner in AGREEMENT_CORNERS:
-                jobs["beat"] = pool.submit(simulate, deck("beat.sp", folder / "beat", header, netlist))
+            # run the block benches, the trim's own decks first
+            jobs = {"pedestal": pool.submit(simulate, deck("pedestal.sp", folder / "pedestal", header, netlist))}
             ends = {code: pool.submit(simulate, deck("amplifier_transfer.sp", folder / f"amplifier_{code}",
                                                      header, netlist, code))
                     for code in (0, trim.MID_CODE, trim.CODES - 1)}
+            for name, bench in (("clocks", "clocks.sp"), ("track", "track_bandwidth.sp")):
+                jobs[name] = pool.submit(simulate, deck(bench, folder / name, header, netlist))
             capacitors = capacitances(folder / "capacitors", header, capacitor_units(netlist))
             parameters = {"corner": corner, "temperature_c": float(os.environ.get("SIGNOFF_TEMP", "nan")),
                           "clock_jitter_s": CLOCK_JITTER_S, **capacitors}
@@ -210,6 +225,12 @@ def main():
             code = trim.search(lambda trial: trim.decision(trial, offset, lsb))
             log(f"hold at vcal {hold:.4f} V, untrimmed offset {offset * 1e3:.1f} mV, lsb {lsb * 1e3:.3f} mV, "
                 f"code {code}")
+
+            # start the transistor beat with that code where the model is compared
+            if corner in AGREEMENT_CORNERS:
+                top = coded_top(folder / "beat")
+                jobs["beat"] = pool.submit(simulate, deck("beat_coded.sp", folder / "beat", header, netlist, code, top))
+
             final = simulate(deck("amplifier_transfer.sp", folder / "amplifier_trimmed", header, netlist, code))
             parameters.update(bandwidths(final, "amplifier_trimmed"))
             sweep = transfer(folder / "amplifier_trimmed")
@@ -227,7 +248,7 @@ def main():
             # compare with the transistors
             if "beat" in jobs:
                 jobs["beat"].result()
-                beat = post.beat(folder / "beat")
+                beat = post.beat(folder / "beat", start=CODED_RECORD_START)
                 print(f"transistor_sfdr_db = {beat['sfdr_db']:.6g}")
                 print(f"transistor_gain = {beat['gain']:.6g}")
                 print(f"sfdr_error_db = {abs(figures['sfdr_db'] - beat['sfdr_db']):.6g}")

@@ -29,16 +29,16 @@ OUTPUT_LEAD = 0.2e-9
 PHASE_STEPS = 20
 
 
-def beat(folder):
+def beat(folder, start=RECORD_START):
     nodes = {node: f"v(xdut.{node})" for node in BEAT_NODES}
     clocks = {"phi1": "v(xdut.phi1)", "phi2e": "v(xdut.phi2e)"}
     waves = measure.read_raw(folder / "beat.raw", ["time", "v(out)", *nodes.values(), *clocks.values()])
-    found = measure.beat(waves["time"], waves["v(out)"], RECORD_START, CLOCK_PERIOD, RECORD_COUNT, TONE_AMPLITUDE)
+    found = measure.beat(waves["time"], waves["v(out)"], start, CLOCK_PERIOD, RECORD_COUNT, TONE_AMPLITUDE)
     np.savetxt(folder / "beat_record.txt", found["record"], fmt="%.7f")
     figures = {"sfdr_db": found["sfdr_db"], "gain": found["gain"], "worst_spur_bin": found["worst_bin"]}
 
     # limiting stage along the path, each node read at its own phase
-    starts = node_starts(waves["time"], waves[clocks["phi1"]], waves[clocks["phi2e"]], RECORD_START - CLOCK_PERIOD)
+    starts = node_starts(waves["time"], waves[clocks["phi1"]], waves[clocks["phi2e"]], start - CLOCK_PERIOD)
     for node, trace in nodes.items():
         record = measure.beat(waves["time"], waves[trace], starts[node], CLOCK_PERIOD, RECORD_COUNT, TONE_AMPLITUDE)
         figures[f"sfdr_{node}_db"] = record["sfdr_db"]

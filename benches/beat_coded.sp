@@ -1,0 +1,89 @@
+rodscope beat with the trim code set, one beat period of a 99 MHz tone
+* The model bench runs this deck with the code of its own trim. It includes
+* the top level with the search's cell replaced by trim_hold below, which
+* holds the code and the signal leg as the search leaves them, so the record
+* starts at 1.006 us, once bias and vhold have settled, instead of after a
+* search.
+.include circuits/rodscope.spice
+
+* trim code, set by the model for each run
+.param code=128
+
+* search's place: strobe and output inverters of trim_logic, code from the parameter
+.subckt trim_hold trim_clk rst_n decision strobe cal_sel cal_sel_b code0 code1 code2 code3 code4 code5 code6 code7 done vdd vss
+Xclk_a trim_clk vss vss vdd vdd clk_n sky130_fd_sc_hd__inv_2
+Xstrobe_a clk_n vss vss vdd vdd strobe_n sky130_fd_sc_hd__inv_1
+Xstrobe_b strobe_n vss vss vdd vdd strobe sky130_fd_sc_hd__inv_2
+Xrst_a rst_n vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_1
+Xdec_a decision vss vss vdd vdd dec_n sky130_fd_sc_hd__inv_1
+Vsel sel_a vss 0
+Xsel_a sel_a vss vss vdd vdd sel_n sky130_fd_sc_hd__inv_1
+Xsel_b sel_n vss vss vdd vdd cal_sel sky130_fd_sc_hd__inv_2
+Xsel_c cal_sel vss vss vdd vdd cal_sel_b sky130_fd_sc_hd__inv_2
+Vc0 c0_a vss {vdd*(floor(code/1) - 2*floor(code/2))}
+Xc0_a c0_a vss vss vdd vdd c0_n sky130_fd_sc_hd__inv_1
+Xc0_b c0_n vss vss vdd vdd code0 sky130_fd_sc_hd__inv_2
+Vc1 c1_a vss {vdd*(floor(code/2) - 2*floor(code/4))}
+Xc1_a c1_a vss vss vdd vdd c1_n sky130_fd_sc_hd__inv_1
+Xc1_b c1_n vss vss vdd vdd code1 sky130_fd_sc_hd__inv_2
+Vc2 c2_a vss {vdd*(floor(code/4) - 2*floor(code/8))}
+Xc2_a c2_a vss vss vdd vdd c2_n sky130_fd_sc_hd__inv_1
+Xc2_b c2_n vss vss vdd vdd code2 sky130_fd_sc_hd__inv_2
+Vc3 c3_a vss {vdd*(floor(code/8) - 2*floor(code/16))}
+Xc3_a c3_a vss vss vdd vdd c3_n sky130_fd_sc_hd__inv_1
+Xc3_b c3_n vss vss vdd vdd code3 sky130_fd_sc_hd__inv_2
+Vc4 c4_a vss {vdd*(floor(code/16) - 2*floor(code/32))}
+Xc4_a c4_a vss vss vdd vdd c4_n sky130_fd_sc_hd__inv_1
+Xc4_b c4_n vss vss vdd vdd code4 sky130_fd_sc_hd__inv_2
+Vc5 c5_a vss {vdd*(floor(code/32) - 2*floor(code/64))}
+Xc5_a c5_a vss vss vdd vdd c5_n sky130_fd_sc_hd__inv_1
+Xc5_b c5_n vss vss vdd vdd code5 sky130_fd_sc_hd__inv_2
+Vc6 c6_a vss {vdd*(floor(code/64) - 2*floor(code/128))}
+Xc6_a c6_a vss vss vdd vdd c6_n sky130_fd_sc_hd__inv_1
+Xc6_b c6_n vss vss vdd vdd code6 sky130_fd_sc_hd__inv_2
+Vc7 c7_a vss {vdd*(floor(code/128) - 2*floor(code/256))}
+Xc7_a c7_a vss vss vdd vdd c7_n sky130_fd_sc_hd__inv_1
+Xc7_b c7_n vss vss vdd vdd code7 sky130_fd_sc_hd__inv_2
+Vdone done_a vss {vdd}
+Xdone_a done_a vss vss vdd vdd done_n sky130_fd_sc_hd__inv_1
+Xdone_b done_n vss vss vdd vdd done sky130_fd_sc_hd__inv_2
+Ccw_cal_sel cal_sel vss 5f
+Ccw_strobe strobe vss 5f
+Ccw_cal_sel_b cal_sel_b vss 5f
+.ends trim_hold
+
+* supply and references
+Vdd vdd 0 {vdd}
+Vcal cal 0 0.35
+Rcal cal vcal 50
+Vtarget target 0 0.9
+Rtarget target vtarget 1k
+
+* 0.4 Vpp tone ahead of the 200 ohm
+* The tone starts 72 degrees on, so the record from 1.006 us samples it at the
+* same points as the beat bench's record from 1.806 us (0.8 us is 79.2 periods).
+Vsource source 0 sin(0.35 0.2 99meg 0 0 72)
+Rsource source vin 200
+
+* clocks with real edges; the trim clock keeps strobing the comparator
+Vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+Rclock clock_source clk 50
+Vtrim trim_source 0 pulse(0 {vdd} 0.5u 200p 200p 49.8n 100n)
+Rtrim trim_source trim_clk 50
+Vreset rst_n 0 {vdd}
+
+* chip and its load
+Xdut vin vcal vtarget clk trim_clk rst_n out done vdd 0 rodscope
+Cload out 0 2p
+Cdone done 0 5f
+
+* KLU runs this chain about 10% faster than the default solver.
+.option klu
+
+.control
+set num_threads=1
+save v(out) v(xdut.y) v(xdut.ybuf) v(xdut.hold) v(xdut.phi1) v(xdut.phi2e)
+tran 0.1n 2.0u 0 0.1n
+write beat.raw v(out) v(xdut.y) v(xdut.ybuf) v(xdut.hold) v(xdut.phi1) v(xdut.phi2e)
+.endc
+.end

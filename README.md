@@ -37,7 +37,7 @@ Both install the Python packages of `requirements.txt` first and draw the core w
 under build/. `make` prints the beat figures and the rows they meet. `make test` runs pytest on
 the measurements, the model and the trim model, then `signoff run` on the drawn core's
 configuration (`signoff/rodscope_core.toml`) and on the whole chain (`signoff/rodscope.toml`).
-`.ci/run` runs it after installing what it needs; CI_TIME. Raw files are read with spicelib's
+`.ci/run` runs it after installing what it needs. Raw files are read with spicelib's
 reader (`rodscope/measure.py`).
 
 Work on one bench at one corner with `signoff sim signoff/rodscope.toml BENCH --corner tt`.

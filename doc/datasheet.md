@@ -187,8 +187,13 @@ Level terms add linearly, rate terms add linearly, and the two groups add as pow
 | ss_hot | 45.0 dB | 47.7 dB | amplifier, -51.8 dB, and C2's gate charge, -51.0 dB |
 | ff_hot | 43.3 dB | 50.1 dB | C2's gate charge, -44.3 dB |
 
-The model agrees with the transistors within 1.2 dB at typical, where the specification compares
-them, and within 6.8 dB at the other corners. At ff_hot it reads C2's gate charge in full, while
+At typical, where the specification compares them, the model bench also runs the transistor
+chain with the trim code held at the model's own result (`benches/beat_coded.sp`, the top level
+with the search's cell replaced by inverters that hold the code), which needs no search and so
+takes a third of the beat bench's time. The model's trim ends at code 163 and the transistor
+search at 164, and one code moves the transistor SFDR at tt by 1.4 dB (52.5 dB at 163, 51.1 dB
+at 164, both with the code held). Against the beat bench's own 51.3 dB, the model is within
+1.2 dB at typical and within 6.8 dB at the other corners. At ff_hot it reads C2's gate charge in full, while
 the amplifier also sees hold during the window, when C2 follows ybuf and carries no gate charge.
 At ss_cold the output amplifier loses more than its two model terms explain. Every term and sum
 at every corner is in doc/records/model_table.md (`make model-table`).

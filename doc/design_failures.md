@@ -242,3 +242,15 @@ gave 36.6 dB. With the reading after closing, the dummies give 39.6 dB at ss_col
 candidate 34.8 dB, so the dummy fault is kept as the model's fault and the C2 candidate was
 dropped to keep CI short. The share of the window in what the amplifier sees is not modelled,
 which leaves the model 6.8 dB under the transistors at ff_hot.
+
+## CI of 42.6 minutes with the model
+The first whole run with the model took 2555 s on 8 cores. The spec stage took 30.6 minutes and
+the faults 11.8: the model bench at tt ran the whole beat deck (reset, search and a beat period,
+2.8 us) for its comparison, it started only after the 20 trim samples had taken their slots
+(18 minutes in) and ran 12 minutes beside them, and the model fault ran it again. The model bench
+now runs the chain with the trim code held at the model's result (`beat_coded.sp`), which reads
+the same beat period from 1.006 us with the tone started 72 degrees on: 3 minutes instead of 7.5
+alone, and 52.55 dB at code 163 against the beat bench's 51.31 dB at its own code 164 (the held
+chain gives 51.10 dB at 164). Its block benches run on two workers instead of three. A trim step
+of 0.2 ns was tried to shorten the trim samples and moved the trimmed level at ss_cold by 0.37 mV
+against 0.1 ns, so the trim stays at 0.1 ns.
