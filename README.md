@@ -37,7 +37,8 @@ Both install the Python packages of `requirements.txt` first and draw the core w
 under build/. `make` prints the beat figures and the rows they meet. `make test` runs pytest on
 the measurements, the model and the trim model, then `signoff run` on the drawn core's
 configuration (`signoff/rodscope_core.toml`) and on the whole chain (`signoff/rodscope.toml`).
-`.ci/run` runs it after installing what it needs. Raw files are read with spicelib's
+`.ci/run` runs it after installing what it needs; on a fresh clone with an empty HOME it took
+2205 s (36.8 minutes) on 8 cores, over the 30 minutes that CI aims at (see `signoff/pending`). Raw files are read with spicelib's
 reader (`rodscope/measure.py`).
 
 Work on one bench at one corner with `signoff sim signoff/rodscope.toml BENCH --corner tt`.
@@ -65,4 +66,5 @@ plots under doc/plots from a sign-off run's folders and the model records.
 `signoff/pending` holds every figure not met and every part of the specification not built yet,
 and CI prints it. Not met: the slow-corner switch resistance row (19.5 ohm at ss_hot against
 15 ohm, with its three attempts), the plan's noise budget (394 uV at ff_hot against 360 uV) and
-the switch resistance at the crossing of slow devices with low passives.
+the switch resistance at the crossing of slow devices with low passives. CI also takes longer than
+the 30 minutes it aims at.

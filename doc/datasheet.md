@@ -147,11 +147,11 @@ The run is the command that made the figure on 2026-12-25, a `signoff sim` of th
 | function_tt, function: beat gain | 0.8 to 1.05 | 0.817 | 0.813 (ff_hot) | extracted | beat, `make node-table` |
 | bandwidth: tracking into the buffer | at least 300 MHz | 603 MHz | 511 MHz (ss_hot) | extracted | track |
 | switch_resistance_change: M1 and mux over 0.15 to 0.55 V | at most 12 ohm at tt | 6.8 ohm | | extracted | track |
-| switch_resistance_change_ss: the same at the slow corners | at most 15 ohm | | 19.5 ohm (ss_hot), not met | extracted | track |
+| switch_resistance_change_ss: the same at the slow corners | at most 15 ohm | | 19.5 ohm (ss_hot), not met after three attempts | extracted | track |
 | pedestal_spread (stretch): first track-and-hold over the input range | at most 1 mV | 0.19 mV | 0.19 mV (tt) | extracted | pedestal |
 | plate_lowest: lowest y while it floats | at least -0.3 V | -0.194 V | -0.216 V (ff_hot) | extracted | pedestal |
 | noise: output noise estimate, .noise plus kT/C of C1 and C2 | at most 400 uV rms | 332 uV | 394 uV (ff_hot) | extracted | noise |
-| noise_budget: the same against the plan's budget | at most 360 uV rms | 332 uV | 394 uV (ff_hot), not met | extracted | noise |
+| noise_budget: the same against the plan's budget | at most 360 uV rms | 332 uV | 394 uV (ff_hot), not met after four attempts | extracted | noise |
 | power: supply power while sampling | at most 2.2 mW at tt | 1.70 mW | | extracted | beat |
 
 The noise figures are estimates: ngspice has no periodic noise analysis, so the bench adds the
@@ -169,7 +169,7 @@ across C1 at the five input levels at tt.
 
 | row | limit | typical | worst | source | run |
 |---|---|---|---|---|---|
-| model_agreement: model SFDR against the transistor beat, same tone | at most 3 dB at tt | 1.18 dB (model 52.50, transistors 51.31 dB) | | model and extracted | model |
+| model_agreement: model SFDR against the transistor chain, same tone | at most 3 dB at tt | 0.02 dB (model 52.50 dB, chain at the model's code 52.48 dB) | | model and extracted | model |
 | model_sfdr: model beat SFDR | at least 42 dB | 52.5 dB | 43.3 dB (ff_hot) | model | model, `make model-table` |
 
 The model (`rodscope/model.py`) rebuilds the beat from block benches at the same corner: the

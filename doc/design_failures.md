@@ -254,3 +254,23 @@ alone, and 52.55 dB at code 163 against the beat bench's 51.31 dB at its own cod
 chain gives 51.10 dB at 164). Its block benches run on two workers instead of three. A trim step
 of 0.2 ns was tried to shorten the trim samples and moved the trimmed level at ss_cold by 0.37 mV
 against 0.1 ns, so the trim stays at 0.1 ns.
+
+## vhold loop noise against its settling
+The plan's noise budget (360 uV) is missed at ff_hot by the vhold loop's term (210 uV at out,
+394 uV in all). Three more attempts were run with `noise.sp`, `vhold_loop.sp` and `startup.sp`
+on copies of the bias reference, none of them kept. A MIM of about 1 pF across the replica
+loop's feedback resistor gave 363.7 uV at ff_hot. About 2 pF gave 357.4 uV, with the vhold
+phase margin at 98 degrees, but vhold then settled in 608 ns at ss_cold against the row
+vhold_settling's 500 ns (2.9 pF: 355.0 uV and 715 ns). Doubling the decoupling to 14 units gave
+373.2 uV. The capacitor lowers the loop's noise bandwidth and its settling speed together, so
+the budget and the settling row cannot both be met this way. A quieter vhold needs a lower-noise
+replica network or amplifier at the same bandwidth, not built.
+
+## CI of 36.8 minutes
+With the model bench on the chain at its own code, `.ci/run` took 2205 s: the spec stage 30.0
+minutes and the faults 6.5. The spec stage is bound by the 20 trim samples and the four beats. The
+beats (11.1 to 11.8 minutes) and the first trims (6.0 to 6.6 minutes) ran 27 to 33 % slower than
+in the previous landing's CI with the same decks (8.6 to 8.9 and 4.7 to 5.1 minutes), and the
+last trims took up to 9.2 minutes beside the model benches. The model bench at tt (9.6 minutes
+beside them, 5.3 alone) ends as the last trims do. The 30 minutes that CI aims at
+are missed, and the miss is on the pending list.
