@@ -135,7 +135,8 @@ corner. The source says what was simulated:
 
 The run is the command that made the figure on 2026-12-25, a `signoff sim` of the bench named
 (`signoff sim signoff/rodscope.toml BENCH --corner CORNER`) or a make target. The whole sign-off
-(`make test`) judges the same rows again on every landing.
+(`make test`) judges the same rows again on every landing; its last run, `.ci/run` on a fresh
+clone, gave the figures below for every row that it holds at the corners it runs.
 
 ### Signal path
 
@@ -190,7 +191,7 @@ Level terms add linearly, rate terms add linearly, and the two groups add as pow
 At typical, where the specification compares them, the model bench also runs the transistor
 chain with the trim code held at the model's own result (`benches/beat_coded.sp`, the top level
 with the search's cell replaced by inverters that hold the code), which needs no search and so
-takes a third of the beat bench's time. The model's trim ends at code 163 and the transistor
+takes less than half of the beat bench's time. The model's trim ends at code 163 and the transistor
 search at 164, and one code moves the transistor SFDR at tt by 1.4 dB (52.5 dB at 163, 51.1 dB
 at 164, both with the code held). Against the beat bench's own 51.3 dB, the model is within
 1.2 dB at typical and within 6.8 dB at the other corners. At ff_hot it reads C2's gate charge in full, while
