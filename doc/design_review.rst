@@ -416,9 +416,11 @@ Review of the model and the trim logic
 --------------------------------------
 
 The error-and-noise model, the trim logic's benches and flow, and the planted faults were reviewed
-after they were built: the diffs of every new and changed file were read, the model bench was run
-at every corner with the core extracted, and the model was set against the transistor node table
-term by term. Each finding below has the run that covers it.
+after they were built. The model, the model bench, the changed and new decks, the Makefile, CI's
+script and the flow script and its SDC were read in full, and the two SystemVerilog testbenches,
+their case generator and their tests in part. The model bench was run at every corner with the
+core extracted, and the model was set against the transistor node table term by term. Each
+finding below has the run that covers it.
 
 .. list-table::
    :header-rows: 1
