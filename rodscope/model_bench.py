@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rodscope import measure, model, post, trim
+from rodscope import measure, model, post, report, trim
 
 ROOT = Path.cwd()
 VCAL = 0.35
@@ -20,7 +20,7 @@ AGREEMENT_CORNERS = ("tt",)
 WORKERS = 2
 CODED_RECORD_START = 1.006e-6
 CAPACITORS = {"c1_f": ("input_sampler", {"x", "y"}), "c2_f": ("output_sampler", {"hold", "vss"})}
-NUMBER = r"([-+0-9.eE]+)"
+NUMBER = f"({report.NUMBER})"
 
 
 class BenchError(Exception):
@@ -87,10 +87,10 @@ def simulate(path):
 
 
 def figure(text, name, where):
-    found = re.findall(rf"^{re.escape(name)} = {NUMBER}\s*$", text, re.MULTILINE)
-    if not found:
+    found = report.parse(text)
+    if name not in found:
         raise BenchError(f"{where}: no line '{name} = number'")
-    return float(found[-1])
+    return found[name]
 
 
 def first_stage(text):
@@ -122,11 +122,8 @@ def clocks(text):
 
 def tracking(folder):
     """Tracking bandwidth at each input level, from the track bench's AC runs."""
-    bandwidths = []
-    for millivolts in post.TRACK_LEVELS_MV:
-        waves = measure.read_raw(folder / f"track_{millivolts}", ["frequency", "difference"])
-        bandwidths.append(measure.bandwidth(waves["frequency"], waves["difference"]))
-    return {"track_levels_v": np.array(post.TRACK_LEVELS_MV) / 1000, "track_bandwidth_hz": np.array(bandwidths)}
+    return {"track_levels_v": np.array(post.TRACK_LEVELS_MV) / 1000,
+            "track_bandwidth_hz": np.array(post.track_bandwidths(folder))}
 
 
 def bandwidths(text, where):

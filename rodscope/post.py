@@ -47,13 +47,18 @@ def beat(folder, start=RECORD_START):
     return figures
 
 
-def track(folder):
+def track_bandwidths(folder):
+    """Tracking bandwidth in Hz at each input level of TRACK_LEVELS_MV."""
     found = []
     for millivolts in TRACK_LEVELS_MV:
         waves = measure.read_raw(folder / f"track_{millivolts}", ["frequency", "difference"])
-        found.append(measure.bandwidth(waves["frequency"], waves["difference"]) / 1e6)
-        print(f"bandwidth at {millivolts} mV: {found[-1]:.1f} MHz", file=sys.stderr)
-    return {"bandwidth_mhz": measure.worst(found, "min")}
+        found.append(measure.bandwidth(waves["frequency"], waves["difference"]))
+        print(f"bandwidth at {millivolts} mV: {found[-1] / 1e6:.1f} MHz", file=sys.stderr)
+    return found
+
+
+def track(folder):
+    return {"bandwidth_mhz": measure.worst([bandwidth / 1e6 for bandwidth in track_bandwidths(folder)], "min")}
 
 
 def edges(time, wave, level, rising):

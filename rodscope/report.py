@@ -6,23 +6,31 @@ import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 
 
 class ReportError(Exception):
     """A run folder that cannot give the asked figures."""
 
 
+def parse(text):
+    """Figures printed as 'name = number' in a log's text, the last of each name."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
 def figures(folder):
-    """Figures printed as 'name = number' in a run's ngspice and post logs."""
+    """Figures printed as 'name = number' in a run's ngspice, post and command logs."""
     found = {}
     for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if path.is_file():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    found[match.group(1)] = float(match.group(2))
+            found.update(parse(path.read_text(errors="replace")))
     return found
 
 
