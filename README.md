@@ -65,6 +65,7 @@ plots under doc/plots from a sign-off run's folders and the model records.
 
 `signoff/pending` holds every figure not met and every part of the specification not built yet,
 and CI prints it. Not met: the slow-corner switch resistance row (19.5 ohm at ss_hot against
-15 ohm, with its three attempts), the plan's noise budget (394 uV at ff_hot against 360 uV) and
-the switch resistance at the crossing of slow devices with low passives. CI also takes longer than
+15 ohm, `track_bandwidth.sp`, core extracted, with its three attempts), the plan's noise budget
+(394 uV at ff_hot against 360 uV, `noise.sp`, core extracted, with four attempts) and the switch
+resistance at the crossing of slow devices with low passives (16.2 ohm, `make crossings`). CI also takes longer than
 the 30 minutes it aims at.

@@ -94,7 +94,7 @@ input at the equivalent time -k x 101 ps, and the output is
 
     out(k) = 0.9 V - G (vin(-k x 101 ps) - vcal)
 
-where G is the beat gain (0.81 to 0.82). One hundred samples, 1 us, cover one input period. Your
+where G is the beat gain (0.813 to 0.822 over the corners, `beat.sp`, core extracted). One hundred samples, 1 us, cover one input period. Your
 ADC must read the record in reverse order, and invert it, to see the input's shape. The model
 reproduces this with a sawtooth (`tests/test_model.py`).
 
@@ -102,18 +102,19 @@ reproduces this with a sawtooth (`tests/test_model.py`).
 
 | step | time | what happens |
 |---|---|---|
-| power-up | 0 to 0.5 us | bias and vhold settle (256 ns at tt, 297 ns at ss_cold to within 1 mV) |
+| power-up | 0 to 0.5 us | bias and vhold settle (within 1 mV after a supply step in 256 ns at tt and 297 ns at ss_cold, `startup.sp`, schematic) |
 | reset | rst_n low | code 128, vcal selected, done low |
 | start | rst_n rises | the search waits one trim_clk falling edge |
-| search | 8 trim_clk periods | each falling edge strobes the comparator; 5.2 to 8.2 ns later the search keeps or clears the bit under trial and tries the next |
+| search | 8 trim_clk periods | each falling edge strobes the comparator; 5.2 to 8.2 ns later (`trim_logic.sp` at the corners and crossings, schematic) the search keeps or clears the bit under trial and tries the next |
 | hold | 1 period | the last code settles |
 | done | after about 1 us | the signal is selected and done rises |
 
 The comparator asks whether `out` is above `vtarget`. The search keeps the trial bit when it is,
-because a higher code pulls the output down by one step of about 2.4 mV (the DAC covers at least
-300 mV each way from code 128). Each code therefore has almost a whole 100 ns period to settle
+because a higher code pulls the output down by one step of about 2.5 mV (2.48 mV at tt in the
+model bench's DAC decks, schematic), and the DAC covers at least 300 mV each way from code 128
+(`dac_range.sp`, schematic). Each code therefore has almost a whole 100 ns period to settle
 before the next strobe. While vcal is selected, x settles to the vcal pin within 0.05 mV in the
-track phase, so the trim sees the same sampler that the signal does. The trim removes offsets of
+track phase (`clocks.sp`, core extracted), so the trim sees the same sampler that the signal does. The trim removes offsets of
 up to about ±300 mV, and an offset beyond that ends the search at code 0 or 255.
 
 In simulation the search's reset acts on the falling edge of `rst_n`, because Icarus sees no

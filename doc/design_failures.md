@@ -274,3 +274,10 @@ in the previous landing's CI with the same decks (8.6 to 8.9 and 4.7 to 5.1 minu
 last trims took up to 9.2 minutes beside the model benches. The model bench at tt (9.6 minutes
 beside them, 5.3 alone) ends as the last trims do. The 30 minutes that CI aims at
 are missed, and the miss is on the pending list.
+
+## Model records stopped on the comparator's table
+The first `make model-records` stopped after the spectra: the trim statistics read the comparator's
+and the DAC's mismatch samples from `spec/values.csv`, which holds the comparator row only as its
+sigma over the 20 samples and the DAC rows, which have no samples, only once. The model now reads
+`offset_mv` and `range_up_mv` from each sample's own run log (`rodscope.report.runs`), and the
+record was made again.
