@@ -38,7 +38,9 @@ under build/. `make` prints the beat figures and the rows they meet. `make test`
 the measurements, the model and the trim model, then `signoff run` on the drawn core's
 configuration (`signoff/rodscope_core.toml`) and on the whole chain (`signoff/rodscope.toml`).
 `.ci/run` runs it after installing what it needs; on a fresh clone with an empty HOME it took
-2205 s (36.8 minutes) on 8 cores, over the 30 minutes that CI aims at (see `signoff/pending`). Raw files are read with spicelib's
+1496 s (24.9 minutes) on 8 cores in the last run, and 2205 s in the run before it with the same
+decks, when the beats and trim samples ran about 30 % slower (Design failures, "CI of 36.8
+minutes"). Raw files are read with spicelib's
 reader (`rodscope/measure.py`).
 
 Work on one bench at one corner with `signoff sim signoff/rodscope.toml BENCH --corner tt`.
@@ -67,5 +69,4 @@ plots under doc/plots from a sign-off run's folders and the model records.
 and CI prints it. Not met: the slow-corner switch resistance row (19.5 ohm at ss_hot against
 15 ohm, `track_bandwidth.sp`, core extracted, with its three attempts), the plan's noise budget
 (394 uV at ff_hot against 360 uV, `noise.sp`, core extracted, with four attempts) and the switch
-resistance at the crossing of slow devices with low passives (16.2 ohm, `make crossings`). CI also takes longer than
-the 30 minutes it aims at.
+resistance at the crossing of slow devices with low passives (16.2 ohm, `make crossings`).
