@@ -39,7 +39,7 @@ the measurements, the model and the trim model, then `signoff run` on the drawn 
 configuration (`signoff/rodscope_core.toml`) and on the whole chain (`signoff/rodscope.toml`).
 `.ci/run` runs it after installing what it needs; on a fresh clone with an empty HOME it took
 1496 s (24.9 minutes) on 8 cores in the last run, and 2205 s in the run before it with the same
-decks, when the beats and trim samples ran about 30 % slower (Design failures, "CI of 36.8
+decks, when the beats and trim samples ran 30 to 40 % slower (Design failures, "CI of 36.8
 minutes"). Raw files are read with spicelib's
 reader (`rodscope/measure.py`).
 
