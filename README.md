@@ -39,8 +39,8 @@ the measurements, the model and the trim model, then `signoff run` on the drawn 
 configuration (`signoff/rodscope_core.toml`) and on the whole chain (`signoff/rodscope.toml`).
 `.ci/run` runs it after installing what it needs; on a fresh clone with an empty HOME it took
 1496 s (24.9 minutes) on 8 cores in the last run, and 2205 s in the run before it with the same
-decks, when the beats and trim samples ran 30 to 40 % slower (Design failures, "CI of 36.8
-minutes"). Raw files are read with spicelib's
+decks, when the beats took 11.1 to 11.8 minutes against 7.8 and the trim samples up to 9.2 against 5.0
+(Design failures, "CI of 36.8 minutes"). Raw files are read with spicelib's
 reader (`rodscope/measure.py`).
 
 Work on one bench at one corner with `signoff sim signoff/rodscope.toml BENCH --corner tt`.
