@@ -1,4 +1,4 @@
-Output amplifier and trim reference loop gain
+Output amplifier and trim reference loop gain at three trim codes
 
 * Supplies and bias currents
 Vdd vdd 0 {vdd}
@@ -7,13 +7,22 @@ Iamp vdd ibias_amp 10u
 Idac vdd ibias_dac 10u
 Iamp_cl vdd ibias_amp_cl 10u
 Idac_cl vdd ibias_dac_cl 10u
+Icmp vdd ibias_cmp 10u
+Icmp_cl vdd ibias_cmp_cl 10u
 Vtarget target 0 0.9
 Rtarget target vtarget 1k
 
-* Mid code 128 from logic levels
-Vhigh high 0 {vdd}
-Rcode7 high code7 1k
-Rcode_low 0 low 1k
+* Code bits from logic levels, the code set by alterparam
+.param code=128
+Vcode0 code0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+Vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+Vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+Vcode6 code6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
+Vcode7 code7 0 {vdd*(floor(code/128) - 2*floor(code/256))}
+Vstrobe strobe 0 0
 
 * Hold held at 1.05 V through the output sampler switch and C2
 .param hold_level=1.05
@@ -28,14 +37,13 @@ Xfeedback out inm vss output_feedback
 Vprobe inm_gate inm dc 0 ac 0
 Iprobe 0 inm_gate dc 0 ac 0
 
-* Loads on out: 2 pF and a comparator input device with its tail
+* Loads on out: 2 pF and the trim comparator
 Cload out vss 2p
-XMcomparator vdd out comparator_tail vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-Icomparator comparator_tail vss 5u
+Xcomparator out vtarget strobe decision ibias_cmp vdd vss comparator
 
 * Trim DAC on inm, its reference loop broken at the sense input
 Xreference vtarget sense_gate gate ibias_dac vdd vss trim_reference_amplifier
-Xcore inm low low low low low low low code7 gate sense core_sinkref core_sink vdd vss trim_dac_core
+Xcore inm code0 code1 code2 code3 code4 code5 code6 code7 gate sense core_sinkref core_sink vdd vss trim_dac_core
 Xcore_filter core_sinkref core_sink vss vss gate_filter
 Vprobe_dac sense_gate sense dc 0 ac 0
 Iprobe_dac 0 sense_gate dc 0 ac 0
@@ -47,83 +55,112 @@ Chold_cl hold_cl vss 320f
 Xamplifier_cl hold_cl inm_cl out_cl ibias_amp_cl ibias_amp_cl_sink vdd vss output_amplifier
 Xamplifier_cl_filter ibias_amp_cl ibias_amp_cl_sink vss vss gate_filter
 Cload_cl out_cl vss 2p
-XMcomparator_cl vdd out_cl comparator_tail_cl vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-Icomparator_cl comparator_tail_cl vss 5u
-Xdac_cl inm_cl low low low low low low low code7 vtarget ibias_dac_cl ibias_dac_cl_sinkref ibias_dac_cl_sink vdd vss trim_dac
+Xcomparator_cl out_cl vtarget strobe decision_cl ibias_cmp_cl vdd vss comparator
+Xdac_cl inm_cl code0 code1 code2 code3 code4 code5 code6 code7 vtarget ibias_dac_cl ibias_dac_cl_sinkref ibias_dac_cl_sink vdd vss trim_dac
 Xdac_cl_filter ibias_dac_cl_sinkref ibias_dac_cl_sink vss vss gate_filter
 
 .control
 set num_threads=1
+let worst_margin = 1000
+let worst_dac_margin = 1000
 
-* Voltage and current injection into each loop
-op
-print v(out) v(inm) v(gate) v(sense) v(out_cl)
-alter vprobe acmag=1
-ac dec 40 10k 1g
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 10k 1g
-alter iprobe acmag=0
-alter vprobe_dac acmag=1
-ac dec 40 10k 1g
-alter vprobe_dac acmag=0
-alter iprobe_dac acmag=1
-ac dec 40 10k 1g
+foreach code 0 128 255
+  alterparam code = $code
+  reset
 
-* Loop gain from the two injections, T = H Zin / (Zin + Zo)
-* Run 1 sets v(b) - v(a) = 1 with probe current i1, run 2 injects 1 A at b with a = b.
-let va1 = ac1.v(inm)
-let vb1 = ac1.v(inm_gate)
-let i1 = ac1.i(vprobe)
-let v2 = ac2.v(inm)
-let i2 = ac2.i(vprobe)
-let det = vb1*i2 - i1*v2
-let h = (v2*i1 - va1*i2)/det
-let zo = -v2/det
-let tamp = h/(1 + zo*i1/vb1)
-let va3 = ac3.v(sense)
-let vb3 = ac3.v(sense_gate)
-let i3 = ac3.i(vprobe_dac)
-let v4 = ac4.v(sense)
-let i4 = ac4.i(vprobe_dac)
-let det_dac = vb3*i4 - i3*v4
-let h_dac = (v4*i3 - va3*i4)/det_dac
-let zo_dac = -v4/det_dac
-let tdac = h_dac/(1 + zo_dac*i3/vb3)
-let closed = ac1.v(out_cl)/ac1.v(hold_cl)
+  * Inject voltage, then current, into each loop
+  op
+  print v(out) v(inm) v(gate) v(sense) v(out_cl) @m.xopamp.xmdrive.msky130_fd_pr__pfet_01v8_lvt[id]
+  alter vprobe acmag=1
+  ac dec 40 10k 1g
+  set voltage_run = $curplot
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 40 10k 1g
+  set current_run = $curplot
+  alter iprobe acmag=0
+  alter vprobe_dac acmag=1
+  ac dec 40 10k 1g
+  set dac_voltage_run = $curplot
+  alter vprobe_dac acmag=0
+  alter iprobe_dac acmag=1
+  ac dec 40 10k 1g
+  set dac_current_run = $curplot
+  alter iprobe_dac acmag=0
 
-* Crossover, margins and closed-loop bandwidth
-let tamp_db = db(tamp)
-let tamp_phase = 180 + cph(tamp)*180/pi
-let tdac_db = db(tdac)
-let tdac_phase = 180 + cph(tdac)*180/pi
-let closed_db = db(closed)
-let dc_gain_db = tamp_db[0]
-let dac_dc_gain_db = tdac_db[0]
-meas ac crossover when tamp_db=0 fall=1
-meas ac margin find tamp_phase when tamp_db=0 fall=1
-meas ac dac_crossover when tdac_db=0 fall=1
-meas ac dac_margin find tdac_phase when tdac_db=0 fall=1
-meas ac closed_3db when closed_db=-3 fall=1
-let unity = crossover/1e6
-let dac_unity = dac_crossover/1e6
-let closed_mhz = closed_3db/1e6
-echo "loop_dc_gain_db = $&dc_gain_db"
-echo "unity_gain_mhz = $&unity"
-echo "phase_margin_deg = $&margin"
-echo "closed_loop_mhz = $&closed_mhz"
-echo "dac_dc_gain_db = $&dac_dc_gain_db"
-echo "dac_unity_gain_mhz = $&dac_unity"
-echo "dac_phase_margin_deg = $&dac_margin"
+  * Loop gain from the two injections, T = H Zin / (Zin + Zo)
+  * Run 1 sets v(b) - v(a) = 1 with probe current i1, run 2 injects 1 A at b with a = b.
+  let va1 = {$voltage_run}.v(inm)
+  let vb1 = {$voltage_run}.v(inm_gate)
+  let i1 = {$voltage_run}.i(vprobe)
+  let v2 = {$current_run}.v(inm)
+  let i2 = {$current_run}.i(vprobe)
+  let det = vb1*i2 - i1*v2
+  let h = (v2*i1 - va1*i2)/det
+  let zo = -v2/det
+  let tamp = h/(1 + zo*i1/vb1)
+  let va3 = {$dac_voltage_run}.v(sense)
+  let vb3 = {$dac_voltage_run}.v(sense_gate)
+  let i3 = {$dac_voltage_run}.i(vprobe_dac)
+  let v4 = {$dac_current_run}.v(sense)
+  let i4 = {$dac_current_run}.i(vprobe_dac)
+  let det_dac = vb3*i4 - i3*v4
+  let h_dac = (v4*i3 - va3*i4)/det_dac
+  let zo_dac = -v4/det_dac
+  let tdac = h_dac/(1 + zo_dac*i3/vb3)
+  let closed = {$voltage_run}.v(out_cl)/{$voltage_run}.v(hold_cl)
 
-* Input window: hold levels where out stays within 5 mV of the slope-one line through 1.05 V
-dc vhold_cl 0.5 1.6 0.005
-let error = v(out_cl) - v(hold_cl)
-meas dc offset_mid find error at=1.05
-let deviation = abs(error - offset_mid)
-meas dc low_edge when deviation=5m fall=1
-meas dc high_edge when deviation=5m rise=last
-echo "window_low_v = $&low_edge"
-echo "window_high_v = $&high_edge"
+  * Crossover, margins and closed-loop bandwidth
+  let tamp_db = db(tamp)
+  let tamp_phase = 180 + cph(tamp)*180/pi
+  let tdac_db = db(tdac)
+  let tdac_phase = 180 + cph(tdac)*180/pi
+  let closed_db = db(closed)
+  let dc_gain_db = tamp_db[0]
+  let dac_dc_gain_db = tdac_db[0]
+  meas ac crossover when tamp_db=0 fall=1
+  meas ac margin find tamp_phase when tamp_db=0 fall=1
+  meas ac dac_crossover when tdac_db=0 fall=1
+  meas ac dac_margin find tdac_phase when tdac_db=0 fall=1
+  meas ac closed_3db when closed_db=-3 fall=1
+  let unity = crossover/1e6
+  let dac_unity = dac_crossover/1e6
+  let closed_mhz = closed_3db/1e6
+  echo "loop_dc_gain_code{$code}_db = $&dc_gain_db"
+  echo "unity_gain_code{$code}_mhz = $&unity"
+  echo "phase_margin_code{$code}_deg = $&margin"
+  echo "closed_loop_code{$code}_mhz = $&closed_mhz"
+  echo "dac_unity_gain_code{$code}_mhz = $&dac_unity"
+  echo "dac_phase_margin_code{$code}_deg = $&dac_margin"
+
+  * Input window at mid code: hold levels where out stays within 5 mV of the slope-one line through 1.05 V
+  if $code = 128
+    dc vhold_cl 0.5 1.6 0.005
+    let error = v(out_cl) - v(hold_cl)
+    meas dc offset_mid find error at=1.05
+    let deviation = abs(error - offset_mid)
+    meas dc low_edge when deviation=5m fall=1
+    meas dc high_edge when deviation=5m rise=last
+    set window_run = $curplot
+  end
+
+  * Keep the worst margins and the mid-code figures
+  setplot const
+  let worst_margin = min(worst_margin, {$dac_current_run}.margin)
+  let worst_dac_margin = min(worst_dac_margin, {$dac_current_run}.dac_margin)
+  if $code = 128
+    let mid_closed = {$dac_current_run}.closed_mhz
+    let mid_low = {$window_run}.low_edge
+    let mid_high = {$window_run}.high_edge
+  end
+end
+
+* Margins at the worst code; bandwidth and window at mid code, because at
+* the end codes a 1.05 V hold puts out 0.3 V off centre, beyond its own swing.
+echo "phase_margin_deg = $&worst_margin"
+echo "dac_phase_margin_deg = $&worst_dac_margin"
+echo "closed_loop_mhz = $&mid_closed"
+echo "window_low_v = $&mid_low"
+echo "window_high_v = $&mid_high"
 .endc
 .end
