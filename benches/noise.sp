@@ -102,9 +102,94 @@ let gate_power = gate_power + onoise_total.m.xhold2.xmp.msky130_fd_pr__pfet_01v8
 let follower_power = hold_power - vhold_power - gate_power
 
 * amplifier, Rf and DAC in hold
-noise v(out3) vsource dec 10 1k 10g
+noise v(out3) vsource dec 10 1k 10g 1
 setplot noise6
 let amplifier_total = onoise_total
+
+* Sum the input pair
+let pair_power = 0
+foreach device xminp xminn
+  set name = "onoise_total.m.xamp3.xopamp.$device"
+  let pair_power = pair_power + {$name}.msky130_fd_pr__nfet_01v8_lvt^2
+end
+
+* Sum Rf
+let rf_power = 0
+foreach device xrf1 xrf2
+  set name = "onoise_total_r.xamp3.xfeedback.$device"
+  let rf_power = rf_power + {$name}.rbody^2 + {$name}.rhead^2
+end
+
+* Sum the DAC sources, switches and drivers with their gate
+* The gate is the reference amplifier with the reference branch, so these
+* terms move together with the code.
+let sources_power = 0
+foreach device xcore.xmreference xamplifier.xmload1 xamplifier.xmload2
+  set name = "onoise_total.m.xdac3.$device"
+  let sources_power = sources_power + {$name}.msky130_fd_pr__pfet_01v8_lvt^2
+end
+foreach device xmsense xmtarget
+  set name = "onoise_total.m.xdac3.xamplifier.$device"
+  let sources_power = sources_power + {$name}.msky130_fd_pr__nfet_01v8_lvt^2
+end
+foreach device xmbias xmtail
+  set name = "onoise_total.m.xdac3.xamplifier.$device"
+  let sources_power = sources_power + {$name}.msky130_fd_pr__nfet_01v8^2
+end
+foreach bit 0 1 2 3 4 5 6 7
+  foreach device xmsource xmon xmdump
+    set name = "onoise_total.m.xdac3.xcore.$device$bit"
+    let sources_power = sources_power + {$name}.msky130_fd_pr__pfet_01v8_lvt^2
+  end
+  set name = "onoise_total.m.xdac3.xcore.xdriver$bit"
+  let sources_power = sources_power + {$name}.xmn1.msky130_fd_pr__nfet_01v8^2 + {$name}.xmn2.msky130_fd_pr__nfet_01v8^2
+  let sources_power = sources_power + {$name}.xmp1.msky130_fd_pr__pfet_01v8^2 + {$name}.xmp2.msky130_fd_pr__pfet_01v8^2
+end
+foreach string xresistor1 xresistor2 xresistor3
+  foreach device .xr1 .xr2 .xr3 .xr4 .xr5 .xr6 .xr7 .xr8
+    set name = "onoise_total_r.xdac3.xcore.$string$device"
+    let sources_power = sources_power + {$name}.rbody^2 + {$name}.rhead^2
+  end
+end
+
+* Sum the DAC sink with its diode, filter and degeneration
+let dac_sink_power = onoise_total.m.xdac3.xcore.xmsinkcopy.msky130_fd_pr__pfet_01v8_lvt^2
+foreach device xmsinkref xmsink
+  set name = "onoise_total.m.xdac3.xcore.$device"
+  let dac_sink_power = dac_sink_power + {$name}.msky130_fd_pr__nfet_01v8^2
+end
+foreach device xcore.xrref1 xcore.xrref2 xcore.xrsink1 xcore.xrsink2 xcore.xrsink3 xcore.xrsink4 xcore.xrsink5 xcore.xrsink6 xcore.xrsink7 xcore.xrsink8
+  set name = "onoise_total_r.xdac3.$device"
+  let dac_sink_power = dac_sink_power + {$name}.rbody^2 + {$name}.rhead^2
+end
+foreach device xr1 xr2
+  set name = "onoise_total_r.xdac3_filter.$device"
+  let dac_sink_power = dac_sink_power + {$name}.rbody^2 + {$name}.rhead^2
+end
+
+* Sum the amplifier's sink with its filter and bias mirror
+let sink_power = 0
+foreach device xmsink xmbias xmtail
+  set name = "onoise_total.m.xamp3.xopamp.$device"
+  let sink_power = sink_power + {$name}.msky130_fd_pr__nfet_01v8^2
+end
+foreach device xr1 xr2
+  set name = "onoise_total_r.xamp3_filter.$device"
+  let sink_power = sink_power + {$name}.rbody^2 + {$name}.rhead^2
+end
+
+* Sum the loads, second stage and Miller resistor
+let rest_power = onoise_total_r.xamp3.xopamp.xrz.rbody^2 + onoise_total_r.xamp3.xopamp.xrz.rhead^2
+foreach device xmload1 xmload2 xmdrive
+  set name = "onoise_total.m.xamp3.xopamp.$device"
+  let rest_power = rest_power + {$name}.msky130_fd_pr__pfet_01v8_lvt^2
+end
+
+* Keep what no group names, mostly the shared bias reference
+* A device added to a block but not to its group lands here, and so does a
+* group whose name is gone. The remainder is printed with the sign of its
+* power, so a device counted twice shows as a negative figure.
+let remainder_power = amplifier_total^2 - pair_power - rf_power - sources_power - dac_sink_power - sink_power - rest_power
 
 * kT/C of the hold node
 noise v(hold4) vsource dec 10 1k 1t
@@ -125,6 +210,13 @@ let hold_follower_uv = 1e6 * sqrt(noise4.follower_power)
 let hold_gate_uv = 1e6 * sqrt(noise4.gate_power)
 let ktc2_uv = 1e6 * noise8.ktc2_total
 let amplifier_uv = 1e6 * noise6.amplifier_total
+let amplifier_pair_uv = 1e6 * sqrt(noise6.pair_power)
+let amplifier_rf_uv = 1e6 * sqrt(noise6.rf_power)
+let amplifier_dac_sources_uv = 1e6 * sqrt(noise6.sources_power)
+let amplifier_dac_sink_uv = 1e6 * sqrt(noise6.dac_sink_power)
+let amplifier_sink_uv = 1e6 * sqrt(noise6.sink_power)
+let amplifier_rest_uv = 1e6 * sqrt(noise6.rest_power)
+let amplifier_remainder_uv = 1e6 * noise6.remainder_power / sqrt(abs(noise6.remainder_power) + 1e-40)
 let estimate_uv = sqrt(plate_uv^2 + hold_uv^2 + amplifier_uv^2)
 echo "plate_gain = $&plate_gain"
 echo "plate_uv = $&plate_uv"
@@ -134,6 +226,13 @@ echo "hold_follower_uv = $&hold_follower_uv"
 echo "hold_gate_uv = $&hold_gate_uv"
 echo "ktc2_uv = $&ktc2_uv"
 echo "amplifier_uv = $&amplifier_uv"
+echo "amplifier_pair_uv = $&amplifier_pair_uv"
+echo "amplifier_rf_uv = $&amplifier_rf_uv"
+echo "amplifier_dac_sources_uv = $&amplifier_dac_sources_uv"
+echo "amplifier_dac_sink_uv = $&amplifier_dac_sink_uv"
+echo "amplifier_sink_uv = $&amplifier_sink_uv"
+echo "amplifier_rest_uv = $&amplifier_rest_uv"
+echo "amplifier_remainder_uv = $&amplifier_remainder_uv"
 echo "estimate_uv = $&estimate_uv"
 .endc
 .end
