@@ -36,8 +36,8 @@ Cw_phi2e phi2e 0 12f
 Cw_phi2e_b phi2e_b 0 12f
 
 * Tie phi2 low for the noise runs only, as it is when phi1e falls. At dc the
-* non-overlap loop switches with the clock pin and would leave phi2 partly
-* high at the operating point; the resistor is open for the transient.
+* non-overlap loop swings phi2 across the supply within half a mV of the pin
+* level that puts phi1e at its midpoint. The resistor is open in the transient.
 Rphi2 phi2 0 1e12
 
 .control
@@ -174,6 +174,10 @@ let pin_noise = onoise_total
 set pin_noise = "$&pin_noise"
 noise v(xclocks.clk_n) vclock dec 10 1k 1t 1
 let buffer_power = onoise_total^2 - onoise_total_rclock^2 - onoise_total_rphi2^2
+if buffer_power <= 0
+  echo "the buffer's own noise is not positive"
+  quit 1
+end
 set buffer_power = "$&buffer_power"
 
 * Gate noise at each level, less the pin and buffer upstream
@@ -212,6 +216,10 @@ while index < 2
     let upstream = upstream + {$name}.msky130_fd_pr__pfet_01v8_hvt^2
   end
   let own = onoise_total^2 - upstream
+  if own <= 0
+    echo "the gate's own noise is not positive at $target V"
+    quit 1
+  end
   set own = "$&own"
   setplot $powers_plot
   let gate_powers[index] = $own

@@ -153,7 +153,8 @@ foreach string xresistor1 xresistor2 xresistor3
 end
 
 * Sum the DAC sink with its diode, filter and degeneration
-let dac_sink_power = onoise_total.m.xdac3.xcore.xmsinkcopy.msky130_fd_pr__pfet_01v8_lvt^2
+let dac_sink_power = 0
+let dac_sink_power = dac_sink_power + onoise_total.m.xdac3.xcore.xmsinkcopy.msky130_fd_pr__pfet_01v8_lvt^2
 foreach device xmsinkref xmsink
   set name = "onoise_total.m.xdac3.xcore.$device"
   let dac_sink_power = dac_sink_power + {$name}.msky130_fd_pr__nfet_01v8^2
@@ -179,7 +180,8 @@ foreach device xr1 xr2
 end
 
 * Sum the loads, second stage and Miller resistor
-let rest_power = onoise_total_r.xamp3.xopamp.xrz.rbody^2 + onoise_total_r.xamp3.xopamp.xrz.rhead^2
+let rest_power = 0
+let rest_power = rest_power + onoise_total_r.xamp3.xopamp.xrz.rbody^2 + onoise_total_r.xamp3.xopamp.xrz.rhead^2
 foreach device xmload1 xmload2 xmdrive
   set name = "onoise_total.m.xamp3.xopamp.$device"
   let rest_power = rest_power + {$name}.msky130_fd_pr__pfet_01v8_lvt^2
