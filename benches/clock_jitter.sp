@@ -162,6 +162,8 @@ set slope_gate = "$&slope_gate"
 set slope_freeze = "$&slope_freeze"
 
 * Pin and buffer noise with the buffer at its midpoint
+* Each stage stands still at its trip level here, with its full dc gain and
+* flicker noise from 1 kHz, so its noise bounds what the moving edge collects.
 alter vclock dc = $pin_buffer
 op
 let level_error = abs(v(xclocks.clk_n) - $half)

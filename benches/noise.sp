@@ -121,8 +121,8 @@ foreach device xrf1 xrf2
 end
 
 * Sum the DAC sources, switches and drivers with their gate
-* The gate is the reference amplifier with the reference branch, so these
-* terms move together with the code.
+* The gate's noise, from the reference amplifier and the reference branch,
+* reaches out through every source switched in, so it is counted with them.
 let sources_power = 0
 foreach device xcore.xmreference xamplifier.xmload1 xamplifier.xmload2
   set name = "onoise_total.m.xdac3.$device"
