@@ -1,5 +1,7 @@
 # rodscope build and checks
 
+SHELL := /bin/bash
+
 CONFIG := signoff/rodscope.toml
 CORE_CONFIG := signoff/rodscope_core.toml
 VVP := build/rtl/trim_search.vvp
@@ -33,8 +35,10 @@ pytest: deps
 # drawn core first, then the whole chain with the core extracted
 signoff: deps rtl layout
 	status=0; \
-	signoff run $(CORE_CONFIG) || status=$$?; \
-	signoff run $(CONFIG) || status=$$?; \
+	for config in $(CORE_CONFIG) $(CONFIG); do \
+		TIMEFORMAT="CPU time of $$config: %U s user, %S s system"; \
+		time signoff run $$config || status=$$?; \
+	done; \
 	exit $$status
 
 # recorded runs outside CI

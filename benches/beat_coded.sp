@@ -11,42 +11,42 @@ rodscope beat with the trim code set, one beat period of a 99 MHz tone
 
 * search's place: strobe and output inverters of trim_logic, code from the parameter
 .subckt trim_hold trim_clk rst_n decision strobe cal_sel cal_sel_b code0 code1 code2 code3 code4 code5 code6 code7 done vdd vss
-Xclk_a trim_clk vss vss vdd vdd clk_n sky130_fd_sc_hd__inv_2
-Xstrobe_a clk_n vss vss vdd vdd strobe_n sky130_fd_sc_hd__inv_1
-Xstrobe_b strobe_n vss vss vdd vdd strobe sky130_fd_sc_hd__inv_2
-Xrst_a rst_n vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_1
-Xdec_a decision vss vss vdd vdd dec_n sky130_fd_sc_hd__inv_1
+Xclk_a trim_clk clk_n vdd vss logic_inverter units=2
+Xstrobe_a clk_n strobe_n vdd vss logic_inverter
+Xstrobe_b strobe_n strobe vdd vss logic_inverter units=2
+Xrst_a rst_n rst_b vdd vss logic_inverter
+Xdec_a decision dec_n vdd vss logic_inverter
 Vsel sel_a vss 0
-Xsel_a sel_a vss vss vdd vdd sel_n sky130_fd_sc_hd__inv_1
-Xsel_b sel_n vss vss vdd vdd cal_sel sky130_fd_sc_hd__inv_2
-Xsel_c cal_sel vss vss vdd vdd cal_sel_b sky130_fd_sc_hd__inv_2
+Xsel_a sel_a sel_n vdd vss logic_inverter
+Xsel_b sel_n cal_sel vdd vss logic_inverter units=2
+Xsel_c cal_sel cal_sel_b vdd vss logic_inverter units=2
 Vc0 c0_a vss {vdd*(floor(code/1) - 2*floor(code/2))}
-Xc0_a c0_a vss vss vdd vdd c0_n sky130_fd_sc_hd__inv_1
-Xc0_b c0_n vss vss vdd vdd code0 sky130_fd_sc_hd__inv_2
+Xc0_a c0_a c0_n vdd vss logic_inverter
+Xc0_b c0_n code0 vdd vss logic_inverter units=2
 Vc1 c1_a vss {vdd*(floor(code/2) - 2*floor(code/4))}
-Xc1_a c1_a vss vss vdd vdd c1_n sky130_fd_sc_hd__inv_1
-Xc1_b c1_n vss vss vdd vdd code1 sky130_fd_sc_hd__inv_2
+Xc1_a c1_a c1_n vdd vss logic_inverter
+Xc1_b c1_n code1 vdd vss logic_inverter units=2
 Vc2 c2_a vss {vdd*(floor(code/4) - 2*floor(code/8))}
-Xc2_a c2_a vss vss vdd vdd c2_n sky130_fd_sc_hd__inv_1
-Xc2_b c2_n vss vss vdd vdd code2 sky130_fd_sc_hd__inv_2
+Xc2_a c2_a c2_n vdd vss logic_inverter
+Xc2_b c2_n code2 vdd vss logic_inverter units=2
 Vc3 c3_a vss {vdd*(floor(code/8) - 2*floor(code/16))}
-Xc3_a c3_a vss vss vdd vdd c3_n sky130_fd_sc_hd__inv_1
-Xc3_b c3_n vss vss vdd vdd code3 sky130_fd_sc_hd__inv_2
+Xc3_a c3_a c3_n vdd vss logic_inverter
+Xc3_b c3_n code3 vdd vss logic_inverter units=2
 Vc4 c4_a vss {vdd*(floor(code/16) - 2*floor(code/32))}
-Xc4_a c4_a vss vss vdd vdd c4_n sky130_fd_sc_hd__inv_1
-Xc4_b c4_n vss vss vdd vdd code4 sky130_fd_sc_hd__inv_2
+Xc4_a c4_a c4_n vdd vss logic_inverter
+Xc4_b c4_n code4 vdd vss logic_inverter units=2
 Vc5 c5_a vss {vdd*(floor(code/32) - 2*floor(code/64))}
-Xc5_a c5_a vss vss vdd vdd c5_n sky130_fd_sc_hd__inv_1
-Xc5_b c5_n vss vss vdd vdd code5 sky130_fd_sc_hd__inv_2
+Xc5_a c5_a c5_n vdd vss logic_inverter
+Xc5_b c5_n code5 vdd vss logic_inverter units=2
 Vc6 c6_a vss {vdd*(floor(code/64) - 2*floor(code/128))}
-Xc6_a c6_a vss vss vdd vdd c6_n sky130_fd_sc_hd__inv_1
-Xc6_b c6_n vss vss vdd vdd code6 sky130_fd_sc_hd__inv_2
+Xc6_a c6_a c6_n vdd vss logic_inverter
+Xc6_b c6_n code6 vdd vss logic_inverter units=2
 Vc7 c7_a vss {vdd*(floor(code/128) - 2*floor(code/256))}
-Xc7_a c7_a vss vss vdd vdd c7_n sky130_fd_sc_hd__inv_1
-Xc7_b c7_n vss vss vdd vdd code7 sky130_fd_sc_hd__inv_2
+Xc7_a c7_a c7_n vdd vss logic_inverter
+Xc7_b c7_n code7 vdd vss logic_inverter units=2
 Vdone done_a vss {vdd}
-Xdone_a done_a vss vss vdd vdd done_n sky130_fd_sc_hd__inv_1
-Xdone_b done_n vss vss vdd vdd done sky130_fd_sc_hd__inv_2
+Xdone_a done_a done_n vdd vss logic_inverter
+Xdone_b done_n done vdd vss logic_inverter units=2
 Ccw_cal_sel cal_sel vss 5f
 Ccw_strobe strobe vss 5f
 Ccw_cal_sel_b cal_sel_b vss 5f

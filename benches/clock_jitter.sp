@@ -209,14 +209,8 @@ while index < 2
   end
   noise v(phi1e) vclock dec 10 1k 1t 1
   let upstream = onoise_total_rclock^2 + onoise_total_rphi2^2
-  foreach device x0 x1 x3 x4
-    set name = "onoise_total.m.xclocks.xclk_n.$device"
-    let upstream = upstream + {$name}.msky130_fd_pr__nfet_01v8^2
-  end
-  foreach device x2 x5 x6 x7
-    set name = "onoise_total.m.xclocks.xclk_n.$device"
-    let upstream = upstream + {$name}.msky130_fd_pr__pfet_01v8_hvt^2
-  end
+  let upstream = upstream + onoise_total.m.xclocks.xclk_n.xmn.msky130_fd_pr__nfet_01v8^2
+  let upstream = upstream + onoise_total.m.xclocks.xclk_n.xmp.msky130_fd_pr__pfet_01v8_hvt^2
   let own = onoise_total^2 - upstream
   if own <= 0
     echo "the gate's own noise is not positive at $target V"
