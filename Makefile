@@ -5,7 +5,7 @@ CORE_CONFIG := signoff/rodscope_core.toml
 VVP := build/rtl/trim_search.vvp
 
 .PHONY: all deps beat rtl test pytest signoff clean node-table mismatch crossings step-check layout layout-png \
-	flow model-table model-records plots
+	flow model-table model-records plots resistance-records
 
 all: beat
 
@@ -87,6 +87,29 @@ crossings: deps rtl layout
 step-check: deps rtl layout
 	$(call record,step_check,beat,--corner $(STEP_CORNER) --at step=0.1n$(COMMA)50p -j 2,$(STEP_FIGURES))
 
+# track at every corner and the beat at its worst corner with the drawn
+# core's wire resistance extracted; sign-off itself extracts capacitance only
+RESISTANCE := build/records/resistance
+RESISTANCE_CONFIG := $(RESISTANCE)/rodscope.toml
+RESISTANCE_SOURCE := the first track-and-hold and its follower extracted from build/layout with wire resistance, the other blocks schematic, as listed in $(CONFIG)
+TRACK_FIGURES := bandwidth_mhz,resistance_change_ohm
+BEAT_FIGURES := sfdr_db,sfdr_hold_db,gain
+
+resistance-records: deps rtl layout
+	mkdir -p $(RESISTANCE) doc/records
+	sed 's|^layout = "build/layout/sampler_core.gds"$$|&\nparasitics = "rc"|' $(CONFIG) > $(RESISTANCE_CONFIG)
+	test "$$(grep -c '^parasitics = "rc"$$' $(RESISTANCE_CONFIG))" = 1
+	-signoff sim $(RESISTANCE_CONFIG) track --corner $(CORNERS) -j 2 --out $(RESISTANCE)/track > $(RESISTANCE)/track.log 2>&1
+	-signoff sim $(RESISTANCE_CONFIG) beat --corner $(WORST_CORNER) --out $(RESISTANCE)/beat > $(RESISTANCE)/beat.log 2>&1
+	{ echo "## Tracking bandwidth at every corner"; echo; \
+	  $(REPORT) $(RESISTANCE)/track track $(TRACK_FIGURES) \
+		--command "make $@" --source "$(RESISTANCE_SOURCE)" --log $(RESISTANCE)/track.log || exit 1; \
+	  echo; echo "## Beat at $(WORST_CORNER)"; echo; \
+	  $(REPORT) $(RESISTANCE)/beat beat $(BEAT_FIGURES) \
+		--command "make $@" --source "$(RESISTANCE_SOURCE)" --log $(RESISTANCE)/beat.log || exit 1; \
+	} > $(RESISTANCE).md
+	cp $(RESISTANCE).md doc/records/resistance.md
+
 # model at every corner, each term beside the transistors' node table
 MODEL_FIGURES := sfdr_db,gain,term_pedestal_db,term_follower_db,term_output_sampler_db,term_vhold_db,term_amplifier_db,term_switch_resistance_db,term_output_settling_db,term_amplifier_settling_db,level_sum_db,rate_sum_db,total_sum_db,sampled_noise_uv,code
 
@@ -135,7 +158,7 @@ flow:
 
 # drawn core GDS from the kit's generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_GDS := build/layout/input_sampler.gds build/layout/source_follower.gds
+LAYOUT_GDS := build/layout/sampler_core.gds
 PYTHON_EXE ?= python3
 
 layout:

@@ -1,5 +1,5 @@
 * first track-and-hold
-.subckt input_sampler vin vcal cal_sel cal_sel_b phi1 phi1_b phi1e phi2 phi2_b vhold y vdd vss
+.subckt input_sampler vin vcal cal_sel cal_sel_b phi1 phi1_b phi1e phi2 phi2_b vhold x y vdd vss
 
 * signal leg of the mux
 XMSN vin cal_sel_b a vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 ad=15.84 as=15.84 pd=99.84 ps=99.84 nf=1 $ carries the tone; 96 um in 8 um fingers, wider adds more junction distortion on a than it removes in resistance change

@@ -6,8 +6,7 @@ Xclocks clk phi1 phi1_b phi1e phi2 phi2_b phi2e phi2e_b vdd vss clock_generator
 Xbias vtarget vhold ibias_sf ibias_amp ibias_dac ibias_cmp vdd vss bias_reference
 
 * signal path
-Xsampler vin vcal cal_sel cal_sel_b phi1 phi1_b phi1e phi2 phi2_b vhold y vdd vss input_sampler
-Xfollower y ybuf ibias_sf ibias_sf_gate vdd vss source_follower
+Xcore vin vcal cal_sel cal_sel_b phi1 phi1_b phi1e phi2 phi2_b vhold y ybuf ibias_sf ibias_sf_gate vdd vss sampler_core
 Xfollower_filter ibias_sf ibias_sf_gate vdd vss gate_filter
 Xhold ybuf hold phi2e phi2e_b vdd vss output_sampler
 Xamp hold inm out ibias_amp ibias_amp_sink vdd vss output_amplifier

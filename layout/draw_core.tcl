@@ -36,10 +36,12 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via {level x y} {
-    set half [dict get {1 0.13 2 0.14 3 0.16} $level]
-    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
-        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+proc via {level x y {width 0} {height 0}} {
+    set least [dict get {1 0.26 2 0.28 3 0.32} $level]
+    set half_width [expr {max($width, $least) / 2.0}]
+    set half_height [expr {max($height, $least) / 2.0}]
+    box values [um [expr {$x - $half_width}]] [um [expr {$y - $half_height}]] \
+        [um [expr {$x + $half_width}]] [um [expr {$y + $half_height}]]
     sky130::via${level}_draw
 }
 
@@ -49,12 +51,15 @@ proc pin {name layer x y} {
     port make
 }
 
-# Draw a met3 riser with a via2 at every listed height
-proc riser {x args} {
-    foreach y $args { via 2 $x $y }
+# Draw a met3 riser with a via2 at every listed height, two by two cuts
+# where the riser is wide
+proc riser {x width args} {
+    set cut [expr {$width > 0.5 ? 0.68 : 0.28}]
+    foreach y $args { via 2 $x $y $cut $cut }
     set low [tcl::mathfunc::min {*}$args]
     set high [tcl::mathfunc::max {*}$args]
-    rect m3 [expr {$x - 0.2}] [expr {$low - 0.165}] [expr {$x + 0.2}] [expr {$high + 0.165}]
+    set reach [expr {$cut / 2.0 + 0.025}]
+    rect m3 [expr {$x - $width / 2.0}] [expr {$low - $reach}] [expr {$x + $width / 2.0}] [expr {$high + $reach}]
 }
 
 proc track {layer y x1 x2 {half 0.2}} {
@@ -113,7 +118,7 @@ proc sd_bar {device side columns {x1 ""} {x2 ""}} {
     }
     set middle [bar_y $device $side]
     track m2 $middle $x1 $x2 [expr {$height / 2.0}]
-    foreach k $columns { via 1 [column_x $device $k] $middle }
+    foreach k $columns { via 1 [column_x $device $k] $middle 0.26 [expr {$height - 0.1}] }
     return $middle
 }
 
@@ -152,9 +157,10 @@ proc tie_down {device rail} {
 }
 
 # Wire one device with its bars and risers, each riser given as
-# {net x-offset bar...} and carried on to the net's track if it has one
-proc wire {device lower upper gates risers} {
-    global track
+# {net x-offset bar...} and carried on to the net's track if it has one.
+# Nets listed in wide get wide risers, and clocks run down to the pin row.
+proc wire {device lower upper gates risers {wide {}}} {
+    global track clocks clock_row clock_pins
     set bars {}
     if {$lower ne ""} { dict set bars lower [sd_bar $device lower $lower] }
     if {$upper ne ""} { dict set bars upper [sd_bar $device upper $upper] }
@@ -174,10 +180,16 @@ proc wire {device lower upper gates risers} {
     foreach entry $risers {
         set net [lindex $entry 0]
         set x [grid [expr {[dict get $device x] + [lindex $entry 1]}]]
+        set width [expr {$net in $wide ? 0.8 : 0.4}]
         set heights {}
         foreach bar [lrange $entry 2 end] { lappend heights [dict get $bars $bar] }
         if {[info exists track($net)]} { lappend heights $track($net) }
-        if {[llength $heights] > 1} { riser $x {*}$heights }
+        if {[llength $heights] > 1 || $net in $clocks} { riser $x $width {*}$heights }
+        if {$net in $clocks} {
+            set low [tcl::mathfunc::min {*}$heights]
+            rect m3 [expr {$x - 0.2}] $clock_row [expr {$x + 0.2}] $low
+            dict set clock_pins $net $x
+        }
         lappend tops $net $x [tcl::mathfunc::max {*}$heights]
     }
     return $tops
@@ -187,10 +199,27 @@ proc fingers {device} { range 0 [expr {[dict get $device nf] - 1}] }
 proc evens {device} { range 0 [dict get $device nf] 2 }
 proc odds {device} { range 1 [dict get $device nf] 2 }
 
-# Draw input_sampler
-puts "drawing input_sampler"
-load input_sampler -silent
+# Ring a box with a vss substrate tap and tie its lower side down to the rail
+proc ptap_ring {x1 y1 x2 y2 rail} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    sky130::subconn_guard_draw
+    set count [expr {max(1, int(($x2 - $x1 - 1.0) / 2.0))}]
+    set step [expr {($x2 - $x1) / ($count + 1)}]
+    for {set i 1} {$i <= $count} {incr i} {
+        set x [grid [expr {$x1 + $i * $step}]]
+        box values [um [expr {$x - 0.085}]] [um [expr {$y1 - 0.085}]] [um [expr {$x + 0.085}]] [um [expr {$y1 + 0.085}]]
+        sky130::mcon_draw
+        rect m1 [expr {$x - 0.2}] [expr {$rail - 0.25}] [expr {$x + 0.2}] [expr {$y1 + 0.145}]
+        via 1 $x $rail
+    }
+}
+
+# Draw sampler_core
+puts "drawing sampler_core"
+load sampler_core -silent
 box values 0 0 0 0
+set clocks {phi1 phi1_b phi1e phi2 phi2_b}
+set clock_pins {}
 
 # Place the switch row, nmos first and then the pmos on their own rail
 set gap 1.4
@@ -210,29 +239,32 @@ foreach {name type size extra} {
 }
 set row_end [expr {$cursor - $gap}]
 
-# Tie the rings to the rails under the row
+# Tie the rings to the rails under the row, clock pins below them
 set vss_rail -0.6
 set vdd_rail -1.7
+set clock_row -2.8
 foreach name {signal_n cal_n switch dummy hold_n} { tie_down $dev($name) $vss_rail }
 foreach name {hold_p cal_p signal_p} { tie_down $dev($name) $vdd_rail }
 
-# Stack the channel tracks above the row
-set track_pitch 0.8
+# Stack the channel tracks above the row, the wide x strap lowest and a
+# vss shield between it and a
 set top 0
 foreach name [array names dev] {
     set top [expr {max($top, [dict get $dev($name) y] + [dict get $dev($name) half_y])}]
 }
-set index 0
-foreach net {x a vin vcal cal_sel cal_sel_b vhold} {
-    set track($net) [grid [expr {$top + 1.2 + $index * $track_pitch}]]
-    incr index
+set level [expr {$top + 1.0}]
+foreach {net half} {x 1.0 shield 0.2 a 0.6 vin 0.4 vcal 0.2 cal_sel 0.2 cal_sel_b 0.2 vhold 0.2} {
+    set height [grid [expr {$level + $half}]]
+    if {$net eq "shield"} { set shield_y $height } else { set track($net) $height }
+    set track_half($net) $half
+    set level [expr {$level + 2 * $half + 0.4}]
 }
 
-# Wire the switch row
+# Wire the switch row, with two wide risers a side on the mux and M1
 set risers {
-    signal_n {{cal_sel_b 0 bottom top} {vin -1.5 lower} {a 1.5 upper}}
+    signal_n {{cal_sel_b 0 bottom top} {vin -2.4 lower} {vin -1.2 lower} {a 1.2 upper} {a 2.4 upper}}
     cal_n {{vcal -0.7 lower} {cal_sel 0 top} {a 0.7 upper}}
-    switch {{a -2 lower} {phi1 0 bottom top} {x 2 upper}}
+    switch {{a -3.2 lower} {a -1.6 lower} {phi1 0 bottom top} {x 1.6 upper} {x 3.2 upper}}
     dummy {{phi1_b -1 bottom top} {x 1 lower upper}}
     hold_n {{vhold -0.7 lower} {phi2 0 bottom top} {x 0.7 upper}}
     hold_p {{vhold -0.75 lower} {phi2_b 0 top} {x 0.75 upper}}
@@ -242,13 +274,14 @@ set risers {
 set taps {}
 foreach {name list} $risers {
     set device $dev($name)
-    lappend taps {*}[wire $device [evens $device] [odds $device] [fingers $device] $list]
+    set wide [expr {$name in {signal_n switch dummy signal_p} ? {a x vin} : {}}]
+    lappend taps {*}[wire $device [evens $device] [odds $device] [fingers $device] $list $wide]
 }
 
 # Collect riser ends per net
 foreach {net x height} $taps { lappend ends($net) $x $height }
 
-# Size the capacitor array east of the row, its middle row gap on the x track
+# Size the capacitor array east of the row, its middle row gap on the x strap
 set unit_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
     w $cap_side l $cap_side]
 set ring_columns [expr {$cap_columns + 2}]
@@ -266,7 +299,7 @@ set top_half [expr {$cap_side / 2.0 - 0.195}]
 set strip_x2 [expr {$plate_x - 0.02}]
 set pitch_x [grid [expr {2 * $plate_x + 1.2}]]
 set pitch_y [grid [expr {2 * $plate_y + 1.2}]]
-set array_left [grid [expr {$row_end + 2.5}]]
+set array_left [grid [expr {$row_end + 3.5}]]
 set array_bottom [grid [expr {$track(x) - $ring_rows / 2.0 * $pitch_y + 0.6}]]
 
 for {set column 0} {$column < $ring_columns} {incr column} {
@@ -312,69 +345,91 @@ for {set column 0} {$column < $last_column} {incr column} {
     via 2 $gap_x $vss_rail
 }
 
-# Join the top plates of each active column and drop x to met2 between the rows
+# Drop the x strap into the bottom plate plane between the rows through a
+# via array in every active column
 set middle $track(x)
+for {set column 1} {$column <= $cap_columns} {incr column} {
+    via 2 [expr {[ox $column] + $cap_shift}] $middle [expr {$cap_side - 1.0}] 0.68
+}
+
+# Join the top plates of each active column on met4
 for {set column 1} {$column <= $cap_columns} {incr column} {
     rect m4 [expr {[ox $column] + $top_x1}] [expr {[oy 1] + $top_half - 0.3}] \
         [expr {[ox $column] + $top_x2}] [expr {[oy $cap_rows] - $top_half + 0.3}]
-    via 2 [expr {[ox $column] + $cap_shift}] $middle
 }
 
-# Place the plate switch east of the array and run y to it on met4
-set switch_left [expr {[ox $last_column] + $plate_x + 2.5}]
-set dev(plate) [mos nfet_01v8 $plate_switch $switch_left 0 bottom viagb 100]
+# Place the plate switch against the east dummies, its drain bar level with the strap
+set dummy_east [expr {[ox $last_column] + $plate_x}]
+set plate_offset [expr {[bar_y [dict create y 0 w [expr {[lindex $plate_switch 0] / [lindex $plate_switch 2]}]] upper]}]
+set dev(plate) [mos nfet_01v8 $plate_switch [expr {$dummy_east + 2.0}] [expr {$middle - $plate_offset}] centre viagb 100]
+set plate_x0 [dict get $dev(plate) x]
+set plate_east [expr {$plate_x0 + [dict get $dev(plate) half_x]}]
+
+# Return M2's source west into the dummy ring, a few um from the pin
+set plate_vss [sd_bar $dev(plate) lower [evens $dev(plate)] [expr {$dummy_east - 2.2}] [expr {$plate_east + 0.2}]]
+via 2 [expr {$dummy_east - 0.55}] $plate_vss 0.68 0.68
+
+# Take M2's drain east of the gate riser and up to y through stacked arrays
+set plate_drain [sd_bar $dev(plate) upper [odds $dev(plate)] [expr {$plate_x0 - [dict get $dev(plate) half_x] - 0.2}] [expr {$plate_east + 1.6}]]
+set y_stack [grid [expr {$plate_east + 0.9}]]
+via 2 $y_stack $plate_drain 0.68 0.68
+via 3 $y_stack $plate_drain 0.72 0.72
+wire $dev(plate) {} {} {} {{phi1e 0 bottom top}}
 tie_down $dev(plate) $vss_rail
-wire $dev(plate) [evens $dev(plate)] [odds $dev(plate)] {} {{phi1e 0 bottom top}}
-set y_x [grid [expr {[dict get $dev(plate) x] + 0.75}]]
-set vss_x [grid [expr {[dict get $dev(plate) x] - 0.75}]]
-riser $vss_x [bar_y $dev(plate) lower] $vss_rail
-riser $y_x [bar_y $dev(plate) upper]
-rect m3 [expr {$y_x - 0.2}] [bar_y $dev(plate) upper] [expr {$y_x + 0.2}] [expr {$middle + 0.2}]
-via 3 $y_x $middle
-track m4 $middle [expr {[ox 1] + $top_x1}] [expr {$y_x + 0.3}] 0.3
 
-# Draw the rails and channel tracks
-track m2 $vss_rail -0.2 [expr {[dict get $dev(plate) right] - 0.2}]
-track m2 $vdd_rail [dict get $dev(hold_p) left] [expr {$row_end - 0.2}]
-foreach net [array names track] {
-    set xs {}
-    foreach {x height} $ends($net) { lappend xs $x }
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-    if {$net eq "x"} { set x2 [expr {[ox $cap_columns] + $cap_shift + 0.3}] }
-    track m2 $track($net) $x1 $x2
-}
-
-# Label the ports clear of the vias
-foreach net {vin vcal cal_sel cal_sel_b vhold} {
-    pin $net m2 [expr {[lindex $ends($net) 0] - 0.2}] $track($net)
-}
-foreach net {phi1 phi1_b phi2} {
-    pin $net m3 [lindex $ends($net) 0] [expr {[lindex $ends($net) 1] - 0.5}]
-}
-pin phi2_b m2 [expr {[dict get $dev(hold_p) left] + 0.1}] [lindex $ends(phi2_b) 1]
-pin phi1e m3 [dict get $dev(plate) x] [dict get $dev(plate) y]
-pin y m4 [expr {$y_x - 0.5}] $middle
-pin vdd m2 [expr {[dict get $dev(hold_p) left] + 0.3}] $vdd_rail
-pin vss m2 0 $vss_rail
-
-select top cell
-puts "input_sampler box [box values]"
-gds write $out_dir/input_sampler.gds
-
-# Draw source_follower
-puts "drawing source_follower"
-load source_follower -silent
-box values 0 0 0 0
-
-# Place the mirror row (dummy, half the sources, reference, the rest, dummy)
-# and the follower in its own well
+# Place the follower east of M2 with its gate bar level with the strap,
+# and the mirror row beyond it in its own well
+set well_gap 2.4
+set follower_size [list [expr {$follower_width * $follower_units}] $follower_length $follower_units]
+set follower_pad [expr {$follower_width / 2.0 + 0.32}]
+set follower_centre [grid [expr {$middle - $follower_pad}]]
+set follower [mos pfet_01v8_lvt $follower_size [expr {$plate_east + 3.2}] $follower_centre centre \
+    viagl 100 viagr 100]
 set mirror_fingers [expr {2 * $source_units + 4}]
 set mirror_size [list [expr {$source_width / 2.0 * $mirror_fingers}] $source_length $mirror_fingers]
-set mirror [mos pfet_01v8_lvt $mirror_size 0 0 centre viagl 100 viagr 100]
-set follower_size [list [expr {$follower_width * $follower_units}] $follower_length $follower_units]
-set follower [mos pfet_01v8_lvt $follower_size [expr {[dict get $mirror right] + 1.6}] 0 centre \
+set mirror [mos pfet_01v8_lvt $mirror_size [expr {[dict get $follower right] + $well_gap}] $follower_centre centre \
     viagl 100 viagr 100]
+
+# Run y on met4 along the row gap, narrow between the plate contact
+# strips and wider from the east dummies over M2 to the follower gate
+set strip_clear [expr {$dummy_east + 0.45}]
+track m4 $middle [expr {[ox 1] + $top_x1}] [expr {$strip_clear + 0.5}] 0.3
+rect m4 $strip_clear [expr {$middle - 0.55}] [expr {[dict get $follower right] - 0.3}] [expr {$middle + 0.55}]
+
+# Ring both wells with a vss substrate tap
+foreach device [list $follower $mirror] {
+    dict with device {
+        set ring_x1 [expr {$left - 0.55}]
+        set ring_x2 [expr {$right + 0.55}]
+        set ring_y1 [expr {$y - $half_y - 0.265 - 0.55}]
+        set ring_y2 [expr {$y + $half_y + 0.265 + 0.55}]
+    }
+    ptap_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2 $vss_rail
+}
+set cell_east [expr {[dict get $mirror right] + 2.0}]
+
+# Wire the follower with vss on even columns, ybuf on odd columns and the well ring
+set follower_columns [range 0 $follower_units]
+set even {}
+set odd {}
+foreach k $follower_columns { if {$k % 2} { lappend odd $k } else { lappend even $k } }
+set fw_west [expr {[dict get $follower x] - [dict get $follower half_x]}]
+set fw_east [expr {[dict get $follower x] + [dict get $follower half_x]}]
+set vss_y [sd_bar $follower upper $even [expr {[column_x $follower 0] - 0.3}] \
+    [expr {[column_x $follower $follower_units] + 0.3}]]
+set out_y [sd_bar $follower lower $odd [expr {$fw_west - 0.2}] [expr {$fw_east + 0.2}]]
+via 1 $fw_west $out_y
+via 1 $fw_east $out_y
+set y_y [gate_bar $follower top [range 0 [expr {$follower_units - 1}]]]
+
+# Drop y onto the gate bar and take the follower's drains down to the vss rail
+foreach offset {-4 0 4} {
+    set x [grid [expr {[dict get $follower x] + $offset}]]
+    via 2 $x $y_y 0.68 0.28
+    via 3 $x $middle 0.72 0.72
+    rect m3 [expr {$x - 0.4}] [expr {min($y_y, $middle) - 0.2}] [expr {$x + 0.4}] [expr {max($y_y, $middle) + 0.2}]
+    riser $x 0.8 $vss_y $vss_rail
+}
 
 # Sort the mirror columns, two fingers to a unit, with sources and dummy
 # ends on vdd, drains on ybuf and the reference's drain on ibias
@@ -391,14 +446,16 @@ for {set unit 0} {$unit <= $source_units} {incr unit} {
 set supply_columns [lsort -integer -unique $supply_columns]
 set reference_column [expr {2 * $reference + 2}]
 
-# Draw the mirror bars, vdd out to both ring sides and ybuf on to the follower
+# Draw the mirror bars, vdd out to both ring sides and down to the rail,
+# ybuf back to the follower and out to the east edge
 set ring_west [expr {[dict get $mirror x] - [dict get $mirror half_x]}]
 set ring_east [expr {[dict get $mirror x] + [dict get $mirror half_x]}]
-set vdd_y [sd_bar $mirror upper $supply_columns [expr {$ring_west - 0.5}] [expr {$ring_east + 0.2}]]
+set vdd_x [grid [expr {[dict get $mirror right] + 1.2}]]
+set vdd_y [sd_bar $mirror upper $supply_columns [expr {$ring_west - 0.5}] [expr {$vdd_x + 0.4}]]
 via 1 $ring_west $vdd_y
 via 1 $ring_east $vdd_y
-set ybuf_y [sd_bar $mirror lower $drain_columns [expr {[column_x $mirror 0] - 0.2}] \
-    [expr {[dict get $follower left] + 0.4}]]
+riser $vdd_x 0.8 $vdd_y $vdd_rail
+set ybuf_y [sd_bar $mirror lower $drain_columns [expr {$fw_east - 0.2}] $cell_east]
 set gate_x1 [expr {[finger_x $mirror 1] - 0.5}]
 set gate_x2 [expr {[finger_x $mirror [expr {$mirror_fingers - 2}]] + 0.5}]
 set source_gate_y [gate_bar $mirror top $source_fingers $gate_x1 $gate_x2]
@@ -407,7 +464,7 @@ set source_gate_y [gate_bar $mirror top $source_fingers $gate_x1 $gate_x2]
 foreach finger [list 0 [expr {$mirror_fingers - 1}]] {
     set x [finger_x $mirror $finger]
     via 1 $x [gate_y $mirror top]
-    riser $x [gate_y $mirror top] $vdd_y
+    riser $x 0.4 [gate_y $mirror top] $vdd_y
 }
 
 # Connect the reference as a diode from its lower gate contacts
@@ -415,33 +472,40 @@ set x [column_x $mirror $reference_column]
 set bias_gate_y [gate_bar $mirror bottom [list [expr {$reference_column - 1}] $reference_column] \
     [expr {$x - [dict get $mirror pitch] - 0.5}] [expr {$x + [dict get $mirror pitch] + 0.5}]]
 via 1 $x [dict get $mirror y]
-riser $x $bias_gate_y [dict get $mirror y]
+riser $x 0.4 $bias_gate_y [dict get $mirror y]
 set ibias_x $x
 
-# Wire the follower with vss on even columns, ybuf on odd columns and the well ring
-set follower_columns [range 0 $follower_units]
-set even {}
-set odd {}
-foreach k $follower_columns { if {$k % 2} { lappend odd $k } else { lappend even $k } }
-set fw_west [expr {[dict get $follower x] - [dict get $follower half_x]}]
-set fw_east [expr {[dict get $follower x] + [dict get $follower half_x]}]
-set vss_y [sd_bar $follower upper $even [expr {[column_x $follower 0] - 0.3}] \
-    [expr {[column_x $follower $follower_units] + 0.3}]]
-set out_y [sd_bar $follower lower $odd [expr {$fw_west - 0.2}] [expr {$fw_east + 0.2}]]
-via 1 $fw_west $out_y
-via 1 $fw_east $out_y
-set y_y [gate_bar $follower top [range 0 [expr {$follower_units - 1}]]]
+# Draw the rails and channel tracks, the shield tied down at both ends
+set west -1.4
+track m2 $vss_rail [expr {$west + 0.4}] [expr {$vdd_x - 0.6}]
+track m2 $vdd_rail [dict get $dev(hold_p) left] [expr {$vdd_x + 0.4}]
+foreach net [array names track] {
+    set xs {}
+    foreach {x height} $ends($net) { lappend xs $x }
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+    if {$net eq "x"} { set x2 [expr {[ox $cap_columns] + $cap_shift + 2.0}] }
+    track m2 $track($net) $west $x2 $track_half($net)
+}
+track m2 $shield_y $west [expr {$array_left - 1.6}]
+riser [expr {$west + 0.8}] 0.4 $shield_y $vss_rail
+riser [expr {$array_left - 2.0}] 0.4 $shield_y $vss_rail
 
-# Label the ports
-pin y m2 [expr {$fw_west - 0.1}] $y_y
-pin ybuf m2 [expr {[dict get $follower left] - 0.5}] $out_y
+# Label the ports, clocks on the south edge and ybuf on the east edge
+foreach net {vin vcal cal_sel cal_sel_b vhold} {
+    pin $net m2 [expr {$west + 0.2}] $track($net)
+}
+foreach {net x} $clock_pins {
+    pin $net m3 $x [expr {$clock_row + 0.2}]
+}
+pin y m4 [expr {$y_stack + 1.0}] $middle
+pin ybuf m2 [expr {$cell_east - 0.2}] $ybuf_y
 pin ibias m3 $ibias_x [expr {($bias_gate_y + [dict get $mirror y]) / 2.0}]
 pin source_gate m2 [expr {$gate_x1 + 0.1}] $source_gate_y
-pin vdd m2 [expr {$ring_west - 0.35}] $vdd_y
-pin vss m2 [expr {[column_x $follower 0] - 0.2}] $vss_y
+pin vdd m2 [expr {[dict get $dev(hold_p) left] + 0.3}] $vdd_rail
+pin vss m2 [expr {$dummy_east + 0.4}] $plate_vss
 
 select top cell
-puts "source_follower box [box values]"
-gds write $out_dir/source_follower.gds
+puts "sampler_core box [box values]"
+gds write $out_dir/sampler_core.gds
 puts "layout written to $out_dir"
 quit -noprompt

@@ -11,8 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ("input_sampler", "source_follower")
-GAP_UM = 6.0
+CELL = "sampler_core"
 WIDTH_PIXELS = 1400
 SHOWN_LAYERS = {
     (64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20),
@@ -20,34 +19,18 @@ SHOWN_LAYERS = {
 }
 
 
-def combine(folder, path):
-    layout = db.Layout()
-    top = layout.create_cell("rodscope_core")
-    offset = 0.0
-    for name in CELLS:
-        source_path = folder / f"{name}.gds"
-        print(f"reading {source_path}")
-        source = db.Layout()
-        source.read(str(source_path))
-        layout.dbu = source.dbu
-        cell = layout.create_cell(name)
-        cell.copy_tree(source.top_cell())
-        box = cell.dbbox()
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(-box.left, offset - box.top)))
-        offset -= box.height() + GAP_UM
-    layout.write(str(path))
-    return top.dbbox()
-
-
 def main(arguments):
     folder = Path(arguments[0]) if arguments else Path("build/layout")
     output = Path(arguments[1]) if len(arguments) > 1 else Path("doc/core_layout.png")
-    combined = folder / "rodscope_core.gds"
-    box = combine(folder, combined)
+    source_path = folder / f"{CELL}.gds"
+    print(f"reading {source_path}")
+    layout = db.Layout()
+    layout.read(str(source_path))
+    box = layout.top_cell().dbbox()
 
     # Show the drawing layers up to met4 and the MIM layer
     view = lay.LayoutView()
-    view.load_layout(str(combined), True)
+    view.load_layout(str(source_path), True)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     properties = view.begin_layers()
     while not properties.at_end():
