@@ -24,8 +24,7 @@ Xclocks clk phi1 phi1_b phi1e phi2 phi2_b phi2e phi2e_b vdd_clock 0 clock_genera
 
 * Signal path as the clock load
 Xbias vtarget vhold ibias_sf ibias_amp ibias_dac ibias_cmp vdd 0 bias_reference
-Xsampler vin vcal cal_sel cal_sel_b phi1 phi1_b phi1e phi2 phi2_b vhold y vdd 0 input_sampler
-Xfollower y ybuf ibias_sf ibias_sf_gate vdd 0 source_follower
+Xcore vin vcal cal_sel cal_sel_b phi1 phi1_b phi1e phi2 phi2_b vhold y ybuf ibias_sf ibias_sf_gate vdd 0 sampler_core
 Xfollower_filter ibias_sf ibias_sf_gate vdd 0 gate_filter
 Xhold ybuf hold phi2e phi2e_b vdd 0 output_sampler
 Xamp hold inm out ibias_amp ibias_amp_sink vdd 0 output_amplifier
@@ -50,7 +49,8 @@ Vhigh high 0 {vdd}
 Vlow low 0 0
 Vplate plate 0 dc 0.4 ac 1
 Xbias_tau vtarget vhold_tau ibias_sf_tau ibias_amp_tau ibias_dac_tau ibias_cmp_tau vdd 0 bias_reference
-Xfollower_tau plate ybuf_tau ibias_sf_tau ibias_sf_tau_gate vdd 0 source_follower
+* The core's sampler is parked in hold with x on ground; only its follower works here.
+Xcore_tau 0 0 0 vdd 0 0 0 vdd 0 0 plate ybuf_tau ibias_sf_tau ibias_sf_tau_gate vdd 0 sampler_core
 Xfollower_tau_filter ibias_sf_tau ibias_sf_tau_gate vdd 0 gate_filter
 Xhold_tau ybuf_tau hold_tau high low vdd 0 output_sampler
 Xamp_tau hold_tau inm_tau out_tau ibias_amp_tau ibias_amp_tau_sink vdd 0 output_amplifier
@@ -61,7 +61,7 @@ Rcmp_tau_bias ibias_cmp_tau 0 1
 
 .control
 set num_threads=1
-save vdd_clock clk phi1 phi1_b phi1e phi2 phi2_b phi2e phi2e_b i(vdd_clock) plate ybuf_tau hold_tau v(xsampler.x) vcal
+save vdd_clock clk phi1 phi1_b phi1e phi2 phi2_b phi2e phi2e_b i(vdd_clock) plate ybuf_tau hold_tau v(xcore.x) vcal
 tran 5p 52n
 
 * Set thresholds from the supply
@@ -109,9 +109,9 @@ meas tran phi2e_b_tf trig v(phi2e_b) val=$&high fall=1 td=$&start targ v(phi2e_b
 * C1, and x settles further until M2 opens, so the figure is an upper bound.
 let settle_first = start - 0.2n
 let settle_next = next_start - 0.2n
-meas tran plate_first find v(xsampler.x) at=$&settle_first
+meas tran plate_first find v(xcore.x) at=$&settle_first
 meas tran pin_first find v(vcal) at=$&settle_first
-meas tran plate_next find v(xsampler.x) at=$&settle_next
+meas tran plate_next find v(xcore.x) at=$&settle_next
 meas tran pin_next find v(vcal) at=$&settle_next
 let cal_settle_mv = 1000*max(abs(plate_first - pin_first), abs(plate_next - pin_next))
 

@@ -23,8 +23,7 @@ Cclock clk 0 5f
 * Sampler chain, with the output amplifier as the load on C2
 Xclocks clk phi1 phi1_b phi1e phi2 phi2_b phi2e phi2e_b vdd 0 clock_generator
 Xbias vtarget vhold ibias_sf ibias_amp ibias_dac ibias_cmp vdd 0 bias_reference
-Xsampler vin vcal cal_sel cal_sel_b phi1 phi1_b phi1e phi2 phi2_b vhold y vdd 0 input_sampler
-Xfollower y ybuf ibias_sf ibias_sf_gate vdd 0 source_follower
+Xcore vin vcal cal_sel cal_sel_b phi1 phi1_b phi1e phi2 phi2_b vhold y ybuf ibias_sf ibias_sf_gate vdd 0 sampler_core
 Xfollower_filter ibias_sf ibias_sf_gate vdd 0 gate_filter
 Xhold ybuf hold phi2e phi2e_b vdd 0 output_sampler
 Xamp hold inm out ibias_amp ibias_amp_sink vdd 0 output_amplifier
@@ -66,7 +65,7 @@ let supply = v(vdd)[0]
 set supply_value = "$&supply"
 alter vselect dc = $supply_value
 alter vselect_b dc = 0
-save phi1e v(xsampler.x) vcal vdd
+save phi1e v(xcore.x) vcal vdd
 tran 20p 100n 0 20p
 let half = v(vdd)[0]/2
 let worst_mv = 0
@@ -78,7 +77,7 @@ foreach edge 7 8 9
     quit 1
   end
   let before = opens - 0.2n
-  meas tran plate find v(xsampler.x) at=$&before
+  meas tran plate find v(xcore.x) at=$&before
   meas tran pin find v(vcal) at=$&before
   let error_mv = abs(plate - pin)*1000
   let drop_mv = (0.35 - pin)*1000

@@ -17,8 +17,7 @@ Xbias vtarget vhold ibias_sf ibias_amp ibias_dac ibias_cmp vdd 0 bias_reference
 Rcmp_bias ibias_cmp 0 1
 
 * copy 1, bottom plate just before it opens
-Xsampler1 vin vcal low high high low high low high vhold y1 vdd 0 input_sampler
-Xfollower1 y1 ybuf1 sf1bias sf1bias_gate vdd 0 source_follower
+Xcore1 vin vcal low high high low high low high vhold y1 ybuf1 sf1bias sf1bias_gate vdd 0 sampler_core
 Xfollower1_filter sf1bias sf1bias_gate vdd 0 gate_filter
 Isf1 sf1bias 0 10u
 Xhold1 ybuf1 hold1 low high vdd 0 output_sampler
@@ -35,8 +34,7 @@ Vvhold_probe vhold vhold2 dc 0 ac 0
 * the floating plate for the seconds of a static copy, where the real plate
 * holds for a few ns, and the extracted cell gives M2 no name to subtract.
 Vbelow below 0 -0.3
-Xsampler2 vin vcal low high low high below high low vhold2 y2 vdd 0 input_sampler
-Xfollower2 y2 ybuf2 ibias_sf ibias_sf_gate vdd 0 source_follower
+Xcore2 vin vcal low high low high below high low vhold2 y2 ybuf2 ibias_sf ibias_sf_gate vdd 0 sampler_core
 Xfollower2_filter ibias_sf ibias_sf_gate vdd 0 gate_filter
 Xhold2 ybuf2 hold2 high low vdd 0 output_sampler
 Chold2 hold2 0 30f
@@ -63,7 +61,7 @@ Chold4 hold4 0 30f
 set num_threads=1
 
 * plate charge frozen when the bottom plate opens
-noise v(xsampler1.x,y1) vsource dec 10 1k 1t
+noise v(xcore1.x,y1) vsource dec 10 1k 1t
 setplot noise2
 let plate_raw = onoise_total
 

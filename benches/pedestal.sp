@@ -22,8 +22,7 @@ Vselect_b cal_sel_b 0 {vdd}
 * sampler with its clock generator, reference and loads
 Xclocks clk phi1 phi1_b phi1e phi2 phi2_b phi2e phi2e_b vdd 0 clock_generator
 Xbias vtarget vhold ibias_sf ibias_amp ibias_dac ibias_cmp vdd 0 bias_reference
-Xsampler vin vcal cal_sel cal_sel_b phi1 phi1_b phi1e phi2 phi2_b vhold y vdd 0 input_sampler
-Xfollower y ybuf ibias_sf ibias_sf_gate vdd 0 source_follower
+Xcore vin vcal cal_sel cal_sel_b phi1 phi1_b phi1e phi2 phi2_b vhold y ybuf ibias_sf ibias_sf_gate vdd 0 sampler_core
 Xfollower_filter ibias_sf ibias_sf_gate vdd 0 gate_filter
 Xhold ybuf hold phi2e phi2e_b vdd 0 output_sampler
 Camp hold 0 30f

@@ -5,7 +5,8 @@ Vslow vdd_slow 0 pwl(0 0 10u {vdd})
 Vtarget target_source 0 0.9
 Rtarget target_source vtarget 1k
 Xslow vtarget vhold_slow ibias_sf_slow ibias_amp_slow ibias_dac_slow ibias_cmp_slow vdd_slow 0 bias_reference
-Xfollower_slow plate_slow ybuf_slow ibias_sf_slow ibias_sf_slow_gate vdd_slow 0 source_follower
+* The core's sampler is parked in hold with x on ground; only its follower works here.
+Xcore_slow 0 0 0 vdd_slow 0 0 0 vdd_slow 0 0 plate_slow ybuf_slow ibias_sf_slow ibias_sf_slow_gate vdd_slow 0 sampler_core
 Xfollower_slow_filter ibias_sf_slow ibias_sf_slow_gate vdd_slow 0 gate_filter
 Rplate_slow plate_slow 0 100k
 * Rcharge draws the average current of the switched plate, 70 fF at 100 MHz.
@@ -20,7 +21,8 @@ XDC1 ibias_cmp_slow ibias_cmp_slow 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 a
 * Step another copy in 100 ns
 Vfast vdd_fast 0 pwl(0 0 100n {vdd})
 Xfast vtarget vhold_fast ibias_sf_fast ibias_amp_fast ibias_dac_fast ibias_cmp_fast vdd_fast 0 bias_reference
-Xfollower_fast plate_fast ybuf_fast ibias_sf_fast ibias_sf_fast_gate vdd_fast 0 source_follower
+* The core's sampler is parked in hold with x on ground; only its follower works here.
+Xcore_fast 0 0 0 vdd_fast 0 0 0 vdd_fast 0 0 plate_fast ybuf_fast ibias_sf_fast ibias_sf_fast_gate vdd_fast 0 sampler_core
 Xfollower_fast_filter ibias_sf_fast ibias_sf_fast_gate vdd_fast 0 gate_filter
 Rplate_fast plate_fast 0 100k
 Rcharge_fast vhold_fast 0 150k

@@ -18,8 +18,7 @@ Vlow low 0 0
 
 * sampler in track loaded by the follower and the second track-and-hold
 Xbias vtarget vhold ibias_sf ibias_amp ibias_dac ibias_cmp vdd 0 bias_reference
-Xsampler vin vcal low high high low high low high vhold y vdd 0 input_sampler
-Xfollower y ybuf ibias_sf ibias_sf_gate vdd 0 source_follower
+Xcore vin vcal low high high low high low high vhold y ybuf ibias_sf ibias_sf_gate vdd 0 sampler_core
 Xfollower_filter ibias_sf ibias_sf_gate vdd 0 gate_filter
 Xhold ybuf hold low high vdd 0 output_sampler
 Camp hold 0 30f
@@ -30,12 +29,13 @@ Rcmp_bias ibias_cmp 0 1
 * second copy for the switch resistance, with a test current through the hold switch
 Vrin rin 0 dc 0.35
 Vrhold rhold 0 dc 0.355
-Xresistance rin vcal low high high low low high low rhold ry vdd 0 input_sampler
+* The copy's follower is left unpowered, its output on ground.
+Xresistance rin vcal low high high low low high low rhold ry low high high vdd 0 sampler_core
 Cry ry 0 30f
 
 .control
 set num_threads=1
-save v(xsampler.x) v(y) v(xresistance.x) v(rin) i(vrhold)
+save v(xcore.x) v(y) v(xresistance.x) v(rin) i(vrhold)
 let low_r = 1e9
 let high_r = 0
 
@@ -56,7 +56,7 @@ foreach millivolts 150 250 350 450 550
     let high_r = resistance
   end
   ac dec 40 1meg 20g
-  let difference = v(xsampler.x) - v(y)
+  let difference = v(xcore.x) - v(y)
   write track_$millivolts difference
 end
 

@@ -24,7 +24,8 @@ Xbias vtarget vhold_closed ibias_sf ibias_amp ibias_dac ibias_cmp vdd 0 bias_ref
 Rcharge_closed vhold_closed 0 150k
 Bplate_mid plate_mid_source 0 v = 0.95*(v(vhold_closed) - 0.35)
 Rplate_mid plate_mid_source plate_mid 1k
-Xfollower_mid plate_mid ybuf_mid ibias_sf ibias_sf_gate vdd 0 source_follower
+* The core's sampler is parked in hold with x on ground; only its follower works here.
+Xcore_mid 0 0 0 vdd 0 0 0 vdd 0 0 plate_mid ybuf_mid ibias_sf ibias_sf_gate vdd 0 sampler_core
 Xfollower_mid_filter ibias_sf ibias_sf_gate vdd 0 gate_filter
 Cload_mid ybuf_mid 0 350f
 
@@ -32,7 +33,8 @@ Cload_mid ybuf_mid 0 350f
 Bplate_top plate_top_source 0 v = 0.95*(v(vhold_closed) - 0.15)
 Rplate_top plate_top_source plate_top 1k
 Xbias_top vtarget vhold_top ibias_sf_top ibias_amp_top ibias_dac_top ibias_cmp_top vdd 0 bias_reference
-Xfollower_top plate_top ybuf_top ibias_sf_top ibias_sf_top_gate vdd 0 source_follower
+* The core's sampler is parked in hold with x on ground; only its follower works here.
+Xcore_top 0 0 0 vdd 0 0 0 vdd 0 0 plate_top ybuf_top ibias_sf_top ibias_sf_top_gate vdd 0 sampler_core
 Xfollower_top_filter ibias_sf_top ibias_sf_top_gate vdd 0 gate_filter
 Cload_top ybuf_top 0 350f
 

@@ -19,8 +19,7 @@ Vsource_150 source_150 0 0.15
 Rsource_150 source_150 vin_150 200
 Xclocks_150 clk phi1_150 phi1_b_150 phi1e_150 phi2_150 phi2_b_150 phi2e_150 phi2e_b_150 vdd 0 clock_generator
 Xbias_150 vtarget vhold_150 ibias_sf_150 ibias_amp_150 ibias_dac_150 ibias_cmp_150 vdd 0 bias_reference
-Xsampler_150 vin_150 vcal low high phi1_150 phi1_b_150 phi1e_150 phi2_150 phi2_b_150 vhold_150 y_150 vdd 0 input_sampler
-Xfollower_150 y_150 ybuf_150 ibias_sf_150 ibias_sf_gate_150 vdd 0 source_follower
+Xcore_150 vin_150 vcal low high phi1_150 phi1_b_150 phi1e_150 phi2_150 phi2_b_150 vhold_150 y_150 ybuf_150 ibias_sf_150 ibias_sf_gate_150 vdd 0 sampler_core
 Xfollower_filter_150 ibias_sf_150 ibias_sf_gate_150 vdd 0 gate_filter
 Xhold_150 ybuf_150 hold_150 phi2e_150 phi2e_b_150 vdd 0 output_sampler
 Xamp_150 hold_150 inm_150 out_150 ibias_amp_150 ibias_amp_sink_150 vdd 0 output_amplifier
@@ -34,8 +33,7 @@ Vsource_350 source_350 0 0.35
 Rsource_350 source_350 vin_350 200
 Xclocks_350 clk phi1_350 phi1_b_350 phi1e_350 phi2_350 phi2_b_350 phi2e_350 phi2e_b_350 vdd 0 clock_generator
 Xbias_350 vtarget vhold_350 ibias_sf_350 ibias_amp_350 ibias_dac_350 ibias_cmp_350 vdd 0 bias_reference
-Xsampler_350 vin_350 vcal low high phi1_350 phi1_b_350 phi1e_350 phi2_350 phi2_b_350 vhold_350 y_350 vdd 0 input_sampler
-Xfollower_350 y_350 ybuf_350 ibias_sf_350 ibias_sf_gate_350 vdd 0 source_follower
+Xcore_350 vin_350 vcal low high phi1_350 phi1_b_350 phi1e_350 phi2_350 phi2_b_350 vhold_350 y_350 ybuf_350 ibias_sf_350 ibias_sf_gate_350 vdd 0 sampler_core
 Xfollower_filter_350 ibias_sf_350 ibias_sf_gate_350 vdd 0 gate_filter
 Xhold_350 ybuf_350 hold_350 phi2e_350 phi2e_b_350 vdd 0 output_sampler
 Xamp_350 hold_350 inm_350 out_350 ibias_amp_350 ibias_amp_sink_350 vdd 0 output_amplifier
@@ -49,8 +47,7 @@ Vsource_550 source_550 0 0.55
 Rsource_550 source_550 vin_550 200
 Xclocks_550 clk phi1_550 phi1_b_550 phi1e_550 phi2_550 phi2_b_550 phi2e_550 phi2e_b_550 vdd 0 clock_generator
 Xbias_550 vtarget vhold_550 ibias_sf_550 ibias_amp_550 ibias_dac_550 ibias_cmp_550 vdd 0 bias_reference
-Xsampler_550 vin_550 vcal low high phi1_550 phi1_b_550 phi1e_550 phi2_550 phi2_b_550 vhold_550 y_550 vdd 0 input_sampler
-Xfollower_550 y_550 ybuf_550 ibias_sf_550 ibias_sf_gate_550 vdd 0 source_follower
+Xcore_550 vin_550 vcal low high phi1_550 phi1_b_550 phi1e_550 phi2_550 phi2_b_550 vhold_550 y_550 ybuf_550 ibias_sf_550 ibias_sf_gate_550 vdd 0 sampler_core
 Xfollower_filter_550 ibias_sf_550 ibias_sf_gate_550 vdd 0 gate_filter
 Xhold_550 ybuf_550 hold_550 phi2e_550 phi2e_b_550 vdd 0 output_sampler
 Xamp_550 hold_550 inm_550 out_550 ibias_amp_550 ibias_amp_sink_550 vdd 0 output_amplifier
@@ -90,9 +87,8 @@ Cw_ybuf_550 ybuf_550 0 5f
 
 * idle copy with the hold switch open, for the undisturbed vhold
 Xbias_idle vtarget vhold_idle ibias_sf_idle ibias_amp_idle ibias_dac_idle ibias_cmp_idle vdd 0 bias_reference
-Xsampler_idle vin_350 vcal low high low high low low high vhold_idle y_idle vdd 0 input_sampler
+Xcore_idle vin_350 vcal low high low high low low high vhold_idle y_idle ybuf_idle ibias_sf_idle ibias_sf_gate_idle vdd 0 sampler_core
 Rplate_idle y_idle 0 100k
-Xfollower_idle y_idle ybuf_idle ibias_sf_idle ibias_sf_gate_idle vdd 0 source_follower
 Xfollower_filter_idle ibias_sf_idle ibias_sf_gate_idle vdd 0 gate_filter
 Xhold_idle ybuf_idle hold_idle low high vdd 0 output_sampler
 Ramp_bias_idle ibias_amp_idle 0 1

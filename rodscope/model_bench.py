@@ -19,7 +19,7 @@ CLOCK_JITTER_S = 2e-12
 AGREEMENT_CORNERS = ("tt",)
 WORKERS = 2
 CODED_RECORD_START = 1.006e-6
-CAPACITORS = {"c1_f": ("input_sampler", {"x", "y"}), "c2_f": ("output_sampler", {"hold", "vss"})}
+CAPACITORS = {"c1_f": ("sampler_core", {"x", "y"}), "c2_f": ("output_sampler", {"hold", "vss"})}
 NUMBER = f"({report.NUMBER})"
 
 
