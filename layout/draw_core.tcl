@@ -51,14 +51,14 @@ proc pin {name layer x y} {
     port make
 }
 
-# Draw a met3 riser with a via2 at every listed height, two by two cuts
-# where the riser is wide
-proc riser {x width args} {
-    set cut [expr {$width > 0.5 ? 0.68 : 0.28}]
-    foreach y $args { via 2 $x $y $cut $cut }
+# Draw a met3 riser with a via2 at every listed height: narrow with one
+# cut, tall with two cuts up the riser, or wide with two by two cuts
+proc riser {x size args} {
+    lassign [dict get {narrow {0.4 0.28 0.28} tall {0.4 0.28 0.68} wide {0.8 0.68 0.68}} $size] width cut_x cut_y
+    foreach y $args { via 2 $x $y $cut_x $cut_y }
     set low [tcl::mathfunc::min {*}$args]
     set high [tcl::mathfunc::max {*}$args]
-    set reach [expr {$cut / 2.0 + 0.025}]
+    set reach [expr {$cut_y / 2.0 + 0.025}]
     rect m3 [expr {$x - $width / 2.0}] [expr {$low - $reach}] [expr {$x + $width / 2.0}] [expr {$high + $reach}]
 }
 
@@ -158,7 +158,8 @@ proc tie_down {device rail} {
 
 # Wire one device with its bars and risers, each riser given as
 # {net x-offset bar...} and carried on to the net's track if it has one.
-# Nets listed in wide get wide risers, and clocks run down to the pin row.
+# Nets listed in wide get wide risers, the other sampling loop nets tall
+# ones, and clocks run down to the pin row.
 proc wire {device lower upper gates risers {wide {}}} {
     global track clocks clock_row clock_pins
     set bars {}
@@ -180,11 +181,11 @@ proc wire {device lower upper gates risers {wide {}}} {
     foreach entry $risers {
         set net [lindex $entry 0]
         set x [grid [expr {[dict get $device x] + [lindex $entry 1]}]]
-        set width [expr {$net in $wide ? 0.8 : 0.4}]
+        set size [expr {$net in $wide ? "wide" : $net in {a x y vss} ? "tall" : "narrow"}]
         set heights {}
         foreach bar [lrange $entry 2 end] { lappend heights [dict get $bars $bar] }
         if {[info exists track($net)]} { lappend heights $track($net) }
-        if {[llength $heights] > 1 || $net in $clocks} { riser $x $width {*}$heights }
+        if {[llength $heights] > 1 || $net in $clocks} { riser $x $size {*}$heights }
         if {$net in $clocks} {
             set low [tcl::mathfunc::min {*}$heights]
             rect m3 [expr {$x - 0.2}] $clock_row [expr {$x + 0.2}] $low
@@ -341,8 +342,8 @@ foreach column [list 0 $last_column] {
 # Tie the dummy ring to the vss rail between the bottom dummies
 for {set column 0} {$column < $last_column} {incr column} {
     set gap_x [expr {([ox $column] + [ox [expr {$column + 1}]]) / 2.0}]
-    rect m3 [expr {$gap_x - 0.2}] [expr {$vss_rail - 0.2}] [expr {$gap_x + 0.2}] [oy 0]
-    via 2 $gap_x $vss_rail
+    rect m3 [expr {$gap_x - 0.2}] [expr {$vss_rail - 0.365}] [expr {$gap_x + 0.2}] [oy 0]
+    via 2 $gap_x $vss_rail 0.28 0.68
 }
 
 # Drop the x strap into the bottom plate plane between the rows through a
@@ -428,7 +429,7 @@ foreach offset {-4 0 4} {
     via 2 $x $y_y 0.68 0.28
     via 3 $x $middle 0.72 0.72
     rect m3 [expr {$x - 0.4}] [expr {min($y_y, $middle) - 0.2}] [expr {$x + 0.4}] [expr {max($y_y, $middle) + 0.2}]
-    riser $x 0.8 $vss_y $vss_rail
+    riser $x wide $vss_y $vss_rail
 }
 
 # Sort the mirror columns, two fingers to a unit, with sources and dummy
@@ -454,7 +455,7 @@ set vdd_x [grid [expr {[dict get $mirror right] + 1.2}]]
 set vdd_y [sd_bar $mirror upper $supply_columns [expr {$ring_west - 0.5}] [expr {$vdd_x + 0.4}]]
 via 1 $ring_west $vdd_y
 via 1 $ring_east $vdd_y
-riser $vdd_x 0.8 $vdd_y $vdd_rail
+riser $vdd_x wide $vdd_y $vdd_rail
 set ybuf_y [sd_bar $mirror lower $drain_columns [expr {$fw_east - 0.2}] $cell_east]
 set gate_x1 [expr {[finger_x $mirror 1] - 0.5}]
 set gate_x2 [expr {[finger_x $mirror [expr {$mirror_fingers - 2}]] + 0.5}]
@@ -464,7 +465,7 @@ set source_gate_y [gate_bar $mirror top $source_fingers $gate_x1 $gate_x2]
 foreach finger [list 0 [expr {$mirror_fingers - 1}]] {
     set x [finger_x $mirror $finger]
     via 1 $x [gate_y $mirror top]
-    riser $x 0.4 [gate_y $mirror top] $vdd_y
+    riser $x narrow [gate_y $mirror top] $vdd_y
 }
 
 # Connect the reference as a diode from its lower gate contacts
@@ -472,7 +473,7 @@ set x [column_x $mirror $reference_column]
 set bias_gate_y [gate_bar $mirror bottom [list [expr {$reference_column - 1}] $reference_column] \
     [expr {$x - [dict get $mirror pitch] - 0.5}] [expr {$x + [dict get $mirror pitch] + 0.5}]]
 via 1 $x [dict get $mirror y]
-riser $x 0.4 $bias_gate_y [dict get $mirror y]
+riser $x narrow $bias_gate_y [dict get $mirror y]
 set ibias_x $x
 
 # Draw the rails and channel tracks, the shield tied down at both ends
@@ -487,8 +488,8 @@ foreach net [array names track] {
     track m2 $track($net) $west $x2 $track_half($net)
 }
 track m2 $shield_y $west [expr {$array_left - 1.6}]
-riser [expr {$west + 0.8}] 0.4 $shield_y $vss_rail
-riser [expr {$array_left - 2.0}] 0.4 $shield_y $vss_rail
+riser [expr {$west + 0.8}] tall $shield_y $vss_rail
+riser [expr {$array_left - 2.0}] tall $shield_y $vss_rail
 
 # Label the ports, clocks on the south edge and ybuf on the east edge
 foreach net {vin vcal cal_sel cal_sel_b vhold} {
