@@ -361,12 +361,13 @@ for {set column 1} {$column <= $cap_columns} {incr column} {
 
 # Place the plate switch against the east dummies, its drain bar level with the strap
 set dummy_east [expr {[ox $last_column] + $plate_x}]
-set plate_offset [expr {[bar_y [dict create y 0 w [expr {[lindex $plate_switch 0] / [lindex $plate_switch 2]}]] upper]}]
-set dev(plate) [mos nfet_01v8 $plate_switch [expr {$dummy_east + 2.0}] [expr {$middle - $plate_offset}] centre viagb 100]
+lassign $plate_switch plate_total plate_length plate_fingers
+set drain_offset [bar_y [dict create y 0 w [expr {$plate_total / $plate_fingers}]] upper]
+set dev(plate) [mos nfet_01v8 $plate_switch [expr {$dummy_east + 2.0}] [expr {$middle - $drain_offset}] centre viagb 100]
 set plate_x0 [dict get $dev(plate) x]
 set plate_east [expr {$plate_x0 + [dict get $dev(plate) half_x]}]
 
-# Return M2's source west into the dummy ring, a few um from the pin
+# Run M2's source bar west into the dummy ring, the vss pin on it
 set plate_vss [sd_bar $dev(plate) lower [evens $dev(plate)] [expr {$dummy_east - 2.2}] [expr {$plate_east + 0.2}]]
 via 2 [expr {$dummy_east - 0.55}] $plate_vss 0.68 0.68
 
@@ -399,13 +400,9 @@ rect m4 $strip_clear [expr {$middle - 0.55}] [expr {[dict get $follower right] -
 
 # Ring both wells with a vss substrate tap
 foreach device [list $follower $mirror] {
-    dict with device {
-        set ring_x1 [expr {$left - 0.55}]
-        set ring_x2 [expr {$right + 0.55}]
-        set ring_y1 [expr {$y - $half_y - 0.265 - 0.55}]
-        set ring_y2 [expr {$y + $half_y + 0.265 + 0.55}]
-    }
-    ptap_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2 $vss_rail
+    set reach [expr {[dict get $device half_y] + 0.265 + 0.55}]
+    ptap_ring [expr {[dict get $device left] - 0.55}] [expr {[dict get $device y] - $reach}] \
+        [expr {[dict get $device right] + 0.55}] [expr {[dict get $device y] + $reach}] $vss_rail
 }
 set cell_east [expr {[dict get $mirror right] + 2.0}]
 
