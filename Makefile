@@ -87,8 +87,8 @@ crossings: deps rtl layout
 step-check: deps rtl layout
 	$(call record,step_check,beat,--corner $(STEP_CORNER) --at step=0.1n$(COMMA)50p -j 2,$(STEP_FIGURES))
 
-# track at every corner and the beat at its worst corner with the drawn
-# core's wire resistance extracted; sign-off itself extracts capacitance only
+# track at every corner and the beat at its worst corner, with the drawn
+# core's wire resistance extracted. Sign-off itself extracts capacitance only.
 RESISTANCE := build/records/resistance
 RESISTANCE_CONFIG := $(RESISTANCE)/rodscope.toml
 RESISTANCE_SOURCE := the first track-and-hold and its follower extracted from build/layout with wire resistance, the other blocks schematic, as listed in $(CONFIG)
@@ -101,8 +101,7 @@ resistance-records: deps rtl layout
 	test "$$(grep -c '^parasitics = "rc"$$' $(RESISTANCE_CONFIG))" = 1
 	-signoff sim $(RESISTANCE_CONFIG) track --corner $(CORNERS) -j 2 --out $(RESISTANCE)/track > $(RESISTANCE)/track.log 2>&1
 	-signoff sim $(RESISTANCE_CONFIG) beat --corner $(WORST_CORNER) --out $(RESISTANCE)/beat > $(RESISTANCE)/beat.log 2>&1
-	{ echo "## Tracking bandwidth at every corner"; echo; \
-	  $(REPORT) $(RESISTANCE)/track track $(TRACK_FIGURES) \
+	{ $(REPORT) $(RESISTANCE)/track track $(TRACK_FIGURES) \
 		--command "make $@" --source "$(RESISTANCE_SOURCE)" --log $(RESISTANCE)/track.log || exit 1; \
 	  echo; echo "## Beat at $(WORST_CORNER)"; echo; \
 	  $(REPORT) $(RESISTANCE)/beat beat $(BEAT_FIGURES) \
