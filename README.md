@@ -58,9 +58,10 @@ Work on one bench at one corner with `signoff sim signoff/rodscope.toml BENCH --
 
 The records too long for CI are make targets, each writing its table under build/records and
 copying it to doc/records: `make node-table`, `make mismatch`, `make crossings`,
-`make step-check`, `make model-table` (the model's terms at every corner) and
+`make step-check`, `make model-table` (the model's terms at every corner),
 `make model-records` (16 beat periods with noise and jitter, and 1000 trim samples, from the
-model). `make flow` runs the flow script into build/flow. `make plots` draws the datasheet's
+model) and `make resistance-records` (track and the beat with the core's wire resistance).
+`make flow` runs the flow script into build/flow. `make plots` draws the datasheet's
 plots under doc/plots from a sign-off run's folders and the model records.
 
 ## Open items

@@ -260,9 +260,12 @@ next strobe.
 
 ![drawn core](core_layout.png)
 
-The drawn core alone passes its own configuration (`signoff run signoff/rodscope_core.toml`):
-no DRC errors in the kit's KLayout deck and Magic's rules, an LVS match for both cells in
-Netgen, and the tracking bandwidth row at 511 MHz worst (ss_hot, extracted).
+The drawn core is one cell, sampler_core, holding the first track-and-hold and its follower
+with y and ybuf drawn between them. It passes its own configuration
+(`signoff run signoff/rodscope_core.toml`): no DRC errors in the kit's KLayout deck and Magic's
+rules, an LVS match in Netgen, and the tracking bandwidth row at 504 MHz worst (ss_hot,
+extracted). With the cell's wire resistance extracted as well, the worst bandwidth is 487 MHz
+(ss_hot) and the beat at ss_cold gives 47.9 dB (doc/records/resistance.md).
 
 The plots are drawn by `make plots` (`rodscope/plots.py`) from the run folders that the whole
 sign-off leaves under build/signoff/rodscope and from the model records; the core picture is
@@ -281,6 +284,7 @@ doc/records that names its command and what was simulated.
 | crossings.md | `make crossings` | each block bench at ss_cold and the range crossings |
 | model_table.md | `make model-table` | the model's terms, sums, noise and code, every corner |
 | model_records.md | `make model-records` | the model's long spectra and 1000 trims |
+| resistance.md | `make resistance-records` | track at every corner and the beat at ss_cold with the core's wire resistance extracted |
 
 In the extracted beat the search ends at codes 153 to 173 with `done` high, and vhold ripples by
 30 to 37 mV peak to peak each period.
