@@ -254,7 +254,7 @@ foreach name [array names dev] {
     set top [expr {max($top, [dict get $dev($name) y] + [dict get $dev($name) half_y])}]
 }
 set level [expr {$top + 1.0}]
-foreach {net half} {x 1.0 shield 0.2 a 0.6 vin 0.4 vcal 0.2 cal_sel 0.2 cal_sel_b 0.2 vhold 0.2} {
+foreach {net half} {x 0.6 shield 0.2 a 0.4 vin 0.4 vcal 0.2 cal_sel 0.2 cal_sel_b 0.2 vhold 0.2} {
     set height [grid [expr {$level + $half}]]
     if {$net eq "shield"} { set shield_y $height } else { set track($net) $height }
     set track_half($net) $half
@@ -346,12 +346,11 @@ for {set column 0} {$column < $last_column} {incr column} {
     via 2 $gap_x $vss_rail 0.28 0.68
 }
 
-# Drop the x strap into the bottom plate plane between the rows through a
-# via array in every active column
+# Drop the x strap into the bottom plate plane between the rows of the first
+# active column. The strap stops there, since the thick plane spreads x
+# with less added capacitance than a strap under the whole array.
 set middle $track(x)
-for {set column 1} {$column <= $cap_columns} {incr column} {
-    via 2 [expr {[ox $column] + $cap_shift}] $middle [expr {$cap_side - 1.0}] 0.68
-}
+via 2 [expr {[ox 1] + $cap_shift}] $middle [expr {$cap_side - 1.0}] 0.68
 
 # Join the top plates of each active column on met4
 for {set column 1} {$column <= $cap_columns} {incr column} {
@@ -481,7 +480,7 @@ foreach net [array names track] {
     set xs {}
     foreach {x height} $ends($net) { lappend xs $x }
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
-    if {$net eq "x"} { set x2 [expr {[ox $cap_columns] + $cap_shift + 2.0}] }
+    if {$net eq "x"} { set x2 [expr {[ox 1] + $cap_shift + 2.0}] }
     track m2 $track($net) $west $x2 $track_half($net)
 }
 track m2 $shield_y $west [expr {$array_left - 1.6}]
