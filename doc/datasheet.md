@@ -263,9 +263,9 @@ next strobe.
 The drawn core is one cell, sampler_core, holding the first track-and-hold and its follower
 with y and ybuf drawn between them. It passes its own configuration
 (`signoff run signoff/rodscope_core.toml`): no DRC errors in the kit's KLayout deck and Magic's
-rules, an LVS match in Netgen, and the tracking bandwidth row at 504 MHz worst (ss_hot,
-extracted). With the cell's wire resistance extracted as well, the worst bandwidth is 487 MHz
-(ss_hot) and the beat at ss_cold gives 47.9 dB (doc/records/resistance.md).
+rules, an LVS match in Netgen, and the tracking bandwidth row at 506 MHz worst (ss_hot,
+extracted). With the cell's wire resistance extracted as well, the worst bandwidth is 488 MHz
+(ss_hot) and the beat at ss_cold gives 47.7 dB (doc/records/resistance.md).
 
 The plots are drawn by `make plots` (`rodscope/plots.py`) from the run folders that the whole
 sign-off leaves under build/signoff/rodscope and from the model records; the core picture is
