@@ -21,7 +21,8 @@ Cclock clk 0 5f
 * clock generator into the sampler
 Xclocks clk phi1 phi1_b phi1e phi2 phi2_b phi2e phi2e_b vdd 0 clock_generator
 Xbias vtarget vhold ibias_sf ibias_amp ibias_dac ibias_cmp vdd 0 bias_reference
-Xsampler vin vcal cal_sel cal_sel_b phi1 phi1_b phi1e phi2 phi2_b vhold y vdd 0 input_sampler
+Xcore vin vcal cal_sel cal_sel_b phi1 phi1_b phi1e phi2 phi2_b vhold y ybuf ibias_sf ibias_sf_gate vdd 0 sampler_core
+Xfollower_filter ibias_sf ibias_sf_gate vdd 0 gate_filter
 Ramp_bias ibias_amp 0 1
 Rdac_bias ibias_dac 0 1
 Rcmp_bias ibias_cmp 0 1
