@@ -26,9 +26,13 @@ PARAMETERS = {
     "track_levels_v": list, "track_bandwidth_hz": list, "track_time_s": float,
     "settle_levels_v": list, "settle_tau_s": list, "window_s": float,
     "amplifier_hold_v": list, "amplifier_out_v": list, "code": int, "untrimmed_offset_v": float, "lsb_v": float,
-    "amplifier_levels_v": list, "amplifier_bandwidth_hz": list, "step_to_read_s": float,
+    "step_hold_v": list, "step_size_v": list, "step_out_v": list,
     "c1_f": float, "c2_f": float, "clock_jitter_s": float,
 }
+
+# noise bench terms: at hold, sampled by C2 as its window closes, and at out
+HOLD_NOISE = ("plate_uv", "hold_vhold_uv", "hold_follower_uv", "hold_gate_uv")
+OUT_NOISE = ("amplifier_uv",)
 
 # SFDR terms of the budget, each with its phase group
 TERMS = {
@@ -73,11 +77,13 @@ def load_parameters(path):
             raise ParameterError(f"{path}: parameter {name} needs at least three finite numbers")
     pairs = (("levels_v", "plate_v"), ("levels_v", "vhold_v"), ("levels_v", "ybuf_v"), ("levels_v", "hold_v"),
              ("track_levels_v", "track_bandwidth_hz"), ("settle_levels_v", "settle_tau_s"),
-             ("amplifier_hold_v", "amplifier_out_v"), ("amplifier_levels_v", "amplifier_bandwidth_hz"))
+             ("amplifier_hold_v", "amplifier_out_v"), ("step_hold_v", "step_size_v"), ("step_hold_v", "step_out_v"))
     for first, second in pairs:
         if len(parameters[first]) != len(parameters[second]):
             raise ParameterError(f"{path}: {first} and {second} differ in length")
-    for name in ("track_time_s", "window_s", "c1_f", "c2_f", "step_to_read_s"):
+    if len(parameters["step_hold_v"]) < 9:
+        raise ParameterError(f"{path}: the step table needs at least nine readings")
+    for name in ("track_time_s", "window_s", "c1_f", "c2_f"):
         if parameters[name] <= 0:
             raise ParameterError(f"{path}: parameter {name} must be positive")
     return parameters
@@ -104,12 +110,42 @@ class Curve:
         return np.polyval(np.polyder(self.coefficients), values)
 
 
+class Lag:
+    """Amplifier read less its static output, against hold and the window step.
+
+    A least-squares surface in powers of the hold level (about its mean) up
+    to the square and of the step up to the cube, because slewing makes the
+    lag odd in the step. straight keeps the constant and the step's own slope.
+    """
+
+    def __init__(self, holds, steps, reads, straight=False):
+        holds, steps, reads = (np.asarray(values, dtype=float) for values in (holds, steps, reads))
+        self.centre = float(holds.mean())
+        self.powers = [(0, 0), (0, 1)] if straight else [(i, j) for i in range(3) for j in range(4)]
+        basis = self.basis(holds, steps)
+        self.coefficients = np.linalg.lstsq(basis, reads, rcond=None)[0]
+
+    def basis(self, holds, steps):
+        holds = np.asarray(holds, dtype=float) - self.centre
+        steps = np.asarray(steps, dtype=float)
+        return np.stack([holds ** i * steps ** j for i, j in self.powers], axis=-1)
+
+    def __call__(self, holds, steps):
+        return self.basis(holds, steps) @ self.coefficients
+
+    def step_slope(self, holds):
+        """Change of the lag with the step, at zero step."""
+        return sum(c * (np.asarray(holds) - self.centre) ** i for c, (i, j) in zip(self.coefficients, self.powers)
+                   if j == 1)
+
+
 class Chain:
     """One corner's sampling chain, built from its block benches' parameters.
 
     Each named term in straight is replaced by its straight-line fit (a static
-    curve) or by its mean time constant (a settling term), so it makes no
-    distortion.
+    curve), by its mean time constant (the window's settling) or by a lag
+    that is the same at every level and linear in the step (the amplifier's
+    settling), so it makes no distortion.
     """
 
     def __init__(self, parameters, straight=()):
@@ -137,31 +173,36 @@ class Chain:
         self.track_tau = Curve(track_levels, track_tau, degree=2)
         self.track_time = p["track_time_s"]
 
-        # follower and second track-and-hold against their input levels
+        # follower, and C2's level once its window has closed
         self.follower = Curve(plate, np.asarray(p["ybuf_v"]), straight="follower" in straight)
         self.output_sampler = Curve(p["ybuf_v"], p["hold_v"], straight="output_sampler" in straight)
+
+        # window: time constant into C2 against the level
         settle_tau = np.asarray(p["settle_tau_s"])
         if "output_settling" in straight:
             settle_tau = np.full_like(settle_tau, settle_tau.mean())
         self.settle_tau = Curve(np.asarray(p["settle_levels_v"]), settle_tau, degree=2)
         self.window = p["window_s"]
 
-        # output amplifier with the trim DAC at its trimmed code, once the trim
-        # is known, and its closed-loop time constant against the hold level
-        self.amplifier = None
-        if "amplifier_hold_v" in p:
-            self.amplifier = Curve(np.asarray(p["amplifier_hold_v"]), np.asarray(p["amplifier_out_v"]), degree=5,
-                                   straight="amplifier" in straight)
-            amplifier_tau = 1 / (2 * np.pi * np.asarray(p["amplifier_bandwidth_hz"]))
-            if "amplifier_settling" in straight:
-                amplifier_tau = np.full_like(amplifier_tau, amplifier_tau.mean())
-            self.amplifier_tau = Curve(np.asarray(p["amplifier_levels_v"]), amplifier_tau, degree=2)
-            self.step_to_read = p["step_to_read_s"]
+        # amplifier at its code, once the code is known: static curve, and its
+        # read at the beat's phase from the step bench
+        self.amplifier = self.lag = None
+        if "step_hold_v" not in p:
+            return
+        self.amplifier = Curve(np.asarray(p["amplifier_hold_v"]), np.asarray(p["amplifier_out_v"]), degree=5,
+                               straight="amplifier" in straight)
+        step_hold = np.asarray(p["step_hold_v"])
+        lag = np.asarray(p["step_out_v"]) - Curve(p["amplifier_hold_v"], p["amplifier_out_v"], degree=5)(step_hold)
+        self.lag = Lag(step_hold, p["step_size_v"], lag, straight="amplifier_settling" in straight)
 
     def static_hold(self, level):
         """C2's level for an input held at one level, as the calibration leg gives it."""
         plate = self.pedestal(level) + self.sharing * self.vhold(level)
         return float(self.output_sampler(self.follower(plate)))
+
+    def charge(self, level):
+        """C2's gate charge as a step on hold, the static curve less its input."""
+        return self.output_sampler(level) - level
 
     def track(self, source, instants):
         """Plate x at each sampling instant, tracking the source from vhold with tau(x).
@@ -180,11 +221,40 @@ class Chain:
             time = time + step
         return x
 
+    def hold_periods(self, ybuf, sampled=None):
+        """Window level and hold level of each period.
+
+        In the window hold settles from the last period's hold towards ybuf
+        and carries no gate charge: w = ybuf + (h_last - ybuf) exp(-W / tau(ybuf)).
+        When the window closes, the gate charge lands: h = w + q(w). sampled,
+        if given, is the noise that C2 freezes with the window's level.
+        """
+        ybuf = np.asarray(ybuf, dtype=float)
+        window = np.empty_like(ybuf)
+        hold = np.empty_like(ybuf)
+        last = float(self.output_sampler(ybuf[-1]))
+        for index, level in enumerate(ybuf):
+            residue = math.exp(-self.window / float(self.settle_tau(level)))
+            window[index] = level + (last - level) * residue
+            if sampled is not None:
+                window[index] += sampled[index]
+            hold[index] = last = window[index] + float(self.charge(window[index]))
+        return window, hold
+
+    def read(self, window, hold):
+        """Output at the beat's phase: the static curve at hold plus the lag.
+
+        The lag is read from the step bench at this hold level and this
+        period's window step, which holds C2's gate charge as it arrives.
+        """
+        steps = np.diff(window, prepend=window[-1])
+        return self.amplifier(hold) + self.lag(hold, steps)
+
     def sample(self, source, instants, kick=None):
         """Output once a clock period for the given source, each stage in turn.
 
-        kick, if given, adds a voltage to the first plate (kT/C of C1) and to C2
-        (kT/C of C2), as two arrays; jitter moves the instants themselves.
+        kick, if given, holds three arrays of noise: on the first plate, on
+        hold as C2 samples it, and at out; jitter moves the instants themselves.
         """
         x = self.track(source, instants)
 
@@ -194,27 +264,12 @@ class Chain:
             plate = plate + kick[0]
         ybuf = self.follower(plate)
 
-        # second track-and-hold: C2 keeps the last sample and settles for one window
-        held = np.empty_like(ybuf)
-        last = ybuf[-1]
-        for index, level in enumerate(ybuf):
-            residue = math.exp(-self.window / float(self.settle_tau(level)))
-            last = level + (last - level) * residue
-            held[index] = last
-        hold = self.output_sampler(held)
+        # second track-and-hold, then the amplifier
+        window, hold = self.hold_periods(ybuf, None if kick is None else kick[1])
+        out = self.read(window, hold)
         if kick is not None:
-            hold = hold + kick[1]
-
-        # amplifier: out moves towards each new hold level with tau(hold) and
-        # is read a fixed time after C2 takes the step
-        settled = self.amplifier(hold)
-        tau = self.amplifier_tau(hold)
-        read = np.empty_like(settled)
-        out = settled[-1]
-        for index in range(len(settled)):
-            read[index] = settled[index] + (out - settled[index]) * math.exp(-self.step_to_read / tau[index])
-            out = settled[index] + (out - settled[index]) * math.exp(-1 / CLOCK_HZ / tau[index])
-        return read
+            out = out + kick[2]
+        return out
 
 
 def tone(time):
@@ -262,18 +317,21 @@ def group_sums(found):
     return sums
 
 
-def noise(parameters):
-    """Sampled noise at the output in volts rms: kT/C of C1 and C2, and clock jitter.
+def noise(parameters, bench=None):
+    """Sampled noise at the output in volts rms, with clock jitter.
 
-    This is the noise of the samples that the beat reads, so the output
-    amplifier's partial settling is included; the noise row's estimate
-    counts kT/C in full instead.
+    Without bench, the terms are kT/C of C1 and of C2 alone. C1's charge is
+    frozen with the plate at ground, so its kT/C is taken on C1 plus the
+    plate's own capacitance Cy, from the first stage's gain C1/(C1 + Cy).
+    With bench, the noise bench's figures at the same corner (microvolts,
+    as HOLD_NOISE and OUT_NOISE name them) stand in for both: the hold terms
+    are frozen on C2 with the window's level, the amplifier's at out.
 
-    C1's charge is frozen with the plate at ground, so its kT/C is taken on
-    C1 plus the plate's own capacitance Cy, from the first stage's gain
-    C1/(C1 + Cy). Jitter moves the sampling instant on the tone's slope, and
-    its figure is the clock pin's operating condition, because ngspice's
-    devices make no noise in a transient.
+    A sample frozen on hold reaches out through the amplifier's read twice:
+    as the static slope plus the lag's step slope in its own period, and
+    less the step slope in the next. Jitter moves the sampling instant on
+    the tone's slope, and its figure is the clock pin's operating condition,
+    because ngspice's devices make no noise in a transient.
     """
     p = parameters
     kelvin = p["temperature_c"] + 273.15
@@ -285,46 +343,58 @@ def noise(parameters):
     plate = float(chain.pedestal(centre) + chain.sharing * chain.vhold(centre))
     after_plate = abs(float(chain.follower.slope(plate)))
     ybuf = float(chain.follower(plate))
-    after_c2 = abs(float(chain.output_sampler.slope(ybuf) * chain.amplifier.slope(chain.output_sampler(ybuf))))
+    hold = float(chain.output_sampler(ybuf))
+    static = float(chain.amplifier.slope(hold))
+    lagging = float(chain.lag.step_slope(hold))
+    after_hold = math.hypot(static + lagging, lagging)
+    after_c2 = abs(float(chain.output_sampler.slope(ybuf))) * after_hold
 
-    # the amplifier reads each sample before it has settled, so a sample's
-    # noise reaches the output partly, and partly through the samples after it:
-    # read = (1 - c) h + c o, o following h through b = exp(-T/tau), c = exp(-d/tau)
-    tau = float(chain.amplifier_tau(chain.output_sampler(ybuf)))
-    settled = math.exp(-1 / CLOCK_HZ / tau)
-    read = math.exp(-chain.step_to_read / tau)
-    reading = math.sqrt((1 - read) ** 2 + read ** 2 * (1 - settled) / (1 + settled))
-    after_c2 *= reading
-
-    ktc1 = math.sqrt(BOLTZMANN * kelvin / plate_capacitance) * after_plate * after_c2
-    ktc2 = math.sqrt(BOLTZMANN * kelvin / p["c2_f"]) * after_c2
+    if bench is None:
+        ktc1 = math.sqrt(BOLTZMANN * kelvin / plate_capacitance) * after_plate * after_c2
+        ktc2 = math.sqrt(BOLTZMANN * kelvin / p["c2_f"]) * after_c2
+        on_hold = 0.0
+        at_out = 0.0
+    else:
+        ktc1 = ktc2 = 0.0
+        on_hold = math.sqrt(sum(bench[name] ** 2 for name in HOLD_NOISE)) * 1e-6
+        at_out = math.sqrt(sum(bench[name] ** 2 for name in OUT_NOISE)) * 1e-6
+    hold_out = on_hold * after_hold
     jitter = p["clock_jitter_s"]
     slope_rms = 2 * np.pi * TONE_HZ * TONE_AMPLITUDE / math.sqrt(2)
     jitter_noise = slope_rms * jitter * first_gain * after_plate * after_c2
-    return {"ktc1_v": ktc1, "ktc2_v": ktc2, "jitter_s": jitter, "jitter_v": jitter_noise,
-            "total_v": math.sqrt(ktc1 ** 2 + ktc2 ** 2 + jitter_noise ** 2),
+    return {"ktc1_v": ktc1, "ktc2_v": ktc2, "hold_v": on_hold, "hold_out_v": hold_out, "out_v": at_out,
+            "jitter_s": jitter, "jitter_v": jitter_noise,
+            "total_v": math.sqrt(ktc1 ** 2 + ktc2 ** 2 + hold_out ** 2 + at_out ** 2 + jitter_noise ** 2),
             "plate_capacitance_f": plate_capacitance, "first_gain": first_gain,
-            "gain_after_plate": after_plate * after_c2, "reading": reading}
+            "gain_after_plate": after_plate * after_c2, "reading": after_hold / abs(static)}
 
 
-def long_record(parameters, periods, seed):
-    """A record over several beat periods with kT/C and jitter drawn per sample."""
+def long_record(parameters, periods, seed, bench=None):
+    """A record over several beat periods with the sampled noise and jitter drawn per sample.
+
+    bench is as for noise(): without it, kT/C of C1 and C2 is drawn on the
+    capacitors; with it, the noise bench's hold terms are drawn on hold and
+    its amplifier term at out.
+    """
     count = RECORD_COUNT * periods
     chain = Chain(parameters)
-    found = noise(parameters)
+    found = noise(parameters, bench)
     generator = np.random.default_rng(seed)
     kelvin = parameters["temperature_c"] + 273.15
 
-    # draw each sampling instant's jitter and each capacitor's kT/C, with one
+    # draw each sampling instant's jitter and each sample's noise, with one
     # quiet beat period ahead so that C2 and the amplifier start settled
     lead = RECORD_COUNT
     moments = instants(lead + count)
     moments[lead:] += generator.normal(0.0, found["jitter_s"], count)
-    plate_kick = np.zeros(lead + count)
-    plate_kick[lead:] = generator.normal(0.0, math.sqrt(BOLTZMANN * kelvin / found["plate_capacitance_f"]), count)
-    c2_kick = np.zeros(lead + count)
-    c2_kick[lead:] = generator.normal(0.0, math.sqrt(BOLTZMANN * kelvin / parameters["c2_f"]), count)
-    return chain.sample(tone, moments, kick=(plate_kick, c2_kick))[lead:]
+    kicks = np.zeros((3, lead + count))
+    if bench is None:
+        kicks[0, lead:] = generator.normal(0.0, math.sqrt(BOLTZMANN * kelvin / found["plate_capacitance_f"]), count)
+        kicks[1, lead:] = generator.normal(0.0, math.sqrt(BOLTZMANN * kelvin / parameters["c2_f"]), count)
+    else:
+        kicks[1, lead:] = generator.normal(0.0, found["hold_v"], count)
+        kicks[2, lead:] = generator.normal(0.0, found["out_v"], count)
+    return chain.sample(tone, moments, kick=kicks)[lead:]
 
 
 def record_spectrum(record, periods):
@@ -341,14 +411,18 @@ def record_spectrum(record, periods):
 
 
 def report(parameters, out=sys.stdout):
-    """Print the model's figures as name = value lines, and its terms as a table."""
+    """Print the model's figures as name = value lines, and its terms as a table.
+
+    Its noise figure holds kT/C and jitter alone; the long records add the
+    noise bench's terms.
+    """
     record = beat_record(parameters)
     found = measure.tone(record)
     budget = terms(parameters)
     sums = group_sums(budget)
     sampled = noise(parameters)
 
-    print(f"model of corner {parameters['corner']}, trimmed code {parameters['code']}", file=sys.stderr)
+    print(f"model of corner {parameters['corner']} at code {parameters['code']}", file=sys.stderr)
     print(f"{'term':<20} {'group':<6} {'spur dB':>8}", file=sys.stderr)
     for term, value in budget.items():
         print(f"{term:<20} {TERMS[term]:<6} {value:8.1f}", file=sys.stderr)
@@ -361,7 +435,7 @@ def report(parameters, out=sys.stdout):
     figures.update({f"{group}_sum_db": value for group, value in sums.items()})
     figures.update({"ktc1_uv": sampled["ktc1_v"] * 1e6, "ktc2_uv": sampled["ktc2_v"] * 1e6,
                     "jitter_fs": sampled["jitter_s"] * 1e15, "jitter_uv": sampled["jitter_v"] * 1e6,
-                    "sampled_noise_uv": sampled["total_v"] * 1e6, "noise_reading": sampled["reading"]})
+                    "ktc_jitter_uv": sampled["total_v"] * 1e6, "noise_reading": sampled["reading"]})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", file=out)
     return figures
@@ -400,6 +474,22 @@ def sample_figures(out, bench, name):
     return np.asarray(values)
 
 
+def bench_noise(out, corner):
+    """The noise bench's hold and output terms at one corner of a signoff sim run folder."""
+    from rodscope import report
+    try:
+        found = report.runs(out, "noise")
+    except report.ReportError as error:
+        raise ParameterError(str(error)) from error
+    if corner not in found:
+        raise ParameterError(f"{out}: no noise run at {corner}")
+    figures = found[corner]
+    missing = [name for name in HOLD_NOISE + OUT_NOISE if name not in figures]
+    if missing:
+        raise ParameterError(f"{out}: the noise run at {corner} printed no {', '.join(missing)}")
+    return figures
+
+
 def main(arguments):
     import argparse
     parser = argparse.ArgumentParser(prog="python3 -m rodscope.model")
@@ -411,6 +501,7 @@ def main(arguments):
     spectrum.add_argument("--periods", type=int, default=16)
     spectrum.add_argument("--seed", type=int, default=1)
     spectrum.add_argument("--record")
+    spectrum.add_argument("--noise", help="signoff sim folder of the noise bench at the same corner")
     trimmed = commands.add_parser("trim", help="trim statistics over model samples")
     trimmed.add_argument("parameters")
     trimmed.add_argument("--comparator", required=True, help="signoff sim folder of the comparator's mismatch run")
@@ -427,11 +518,22 @@ def main(arguments):
             report(parameters)
         elif options.command == "spectrum":
             print(f"drawing {options.periods} beat periods with seed {options.seed}", file=sys.stderr)
-            record = long_record(parameters, options.periods, options.seed)
+            bench = bench_noise(options.noise, parameters["corner"]) if options.noise else None
+            record = long_record(parameters, options.periods, options.seed, bench)
             found = record_spectrum(record, options.periods)
+            expected = noise(parameters, bench)
             if options.record:
                 np.savetxt(options.record, record, fmt="%.7f")
             print(f"corner = {parameters['corner']}")
+            print(f"code = {parameters['code']}")
+            if bench is not None:
+                for name in HOLD_NOISE + OUT_NOISE + ("ktc2_uv", "estimate_uv"):
+                    if name in bench:
+                        print(f"noise_bench_{name} = {bench[name]:.6g}")
+                print(f"hold_sampled_uv = {expected['hold_v'] * 1e6:.6g}")
+                print(f"hold_at_out_uv = {expected['hold_out_v'] * 1e6:.6g}")
+            print(f"jitter_at_out_uv = {expected['jitter_v'] * 1e6:.6g}")
+            print(f"expected_noise_uv = {expected['total_v'] * 1e6:.6g}")
             for name in ("sfdr_db", "snr_db", "noise_uv"):
                 print(f"{name} = {found[name]:.6g}")
         else:

@@ -1,5 +1,7 @@
 """Model bench: block benches, parameters, model figures and a transistor beat"""
 
+import argparse
+import datetime
 import json
 import os
 import re
@@ -18,6 +20,7 @@ VTARGET = 0.9
 CLOCK_JITTER_S = 2e-12
 AGREEMENT_CORNERS = ("tt",)
 WORKERS = 2
+STEP_COPIES = 5
 CODED_RECORD_START = 1.006e-6
 CAPACITORS = {"c1_f": ("input_sampler", {"x", "y"}), "c2_f": ("output_sampler", {"hold", "vss"})}
 NUMBER = f"({report.NUMBER})"
@@ -44,17 +47,22 @@ def expand(lines):
     return body
 
 
-def deck(bench, folder, header, netlist, code=None, top=None):
+def deck(bench, folder, header, netlist, values=None, top=None):
     """Copy a bench deck for this folder: the corner's header and cells, absolute paths.
 
+    values replaces the deck's own .param lines whose names it holds, and
     top, if given, stands in for the top level circuits/rodscope.spice.
     """
     lines = (ROOT / "benches" / bench).read_text().splitlines()
     body = expand(lines[1:])
     if top is not None:
         body = [f".include {top}" if line == f".include {ROOT}/circuits/rodscope.spice" else line for line in body]
-    if code is not None:
-        body = [f".param code={code}" if line.startswith(".param code=") else line for line in body]
+    for index, line in enumerate(body):
+        names = re.findall(r"(\w+)=", line) if line.startswith(".param ") else []
+        if names and values and all(name in values for name in names):
+            body[index] = ".param " + " ".join(f"{name}={values[name]}" for name in names)
+        elif names and values and any(name in values for name in names):
+            raise BenchError(f"{bench}: line '{line}' sets only some of its parameters")
     folder.mkdir(parents=True, exist_ok=True)
     text = [lines[0], f".include {header}", f".include {netlist}", *body]
     (folder / "deck.sp").write_text("\n".join(text) + "\n")
@@ -83,6 +91,14 @@ def simulate(path):
     if status != 0:
         raise BenchError(f"{folder.name}: ngspice exited with status {status}, see {folder / 'run.log'}")
     log(f"finished {folder.name}")
+    return text
+
+
+def simulate_whole(path):
+    """Run one transient deck that must reach its stop time."""
+    text = simulate(path)
+    if "simulation(s) aborted" in text:
+        raise BenchError(f"{path.parent.name}: a transient stopped early, see {path.parent / 'run.log'}")
     return text
 
 
@@ -146,6 +162,26 @@ def transfer(folder):
     return data[:, 0], data[:, 1]
 
 
+def step_table(text, where):
+    """Hold and out at the beat's phase for every level and step of the step deck."""
+    pattern = rf"^step {NUMBER} copy (\d+) hold {NUMBER} out {NUMBER}\s*$"
+    rows = np.array(re.findall(pattern, text, re.MULTILINE), dtype=float)
+    if len(rows) < 9 or len({row[1] for row in rows}) != STEP_COPIES or len({row[0] for row in rows}) < 3:
+        raise BenchError(f"{where}: {len(rows)} readings, too few levels or steps")
+    return {"step_hold_v": rows[:, 2], "step_size_v": rows[:, 0] / 1000, "step_out_v": rows[:, 3]}
+
+
+def step_values(parameters, code):
+    """The step deck's code, copy levels across ybuf's range with their gate charges, and timing."""
+    levels = np.linspace(min(parameters["ybuf_v"]), max(parameters["ybuf_v"]), STEP_COPIES)
+    charges = model.Curve(parameters["ybuf_v"], parameters["hold_v"])(levels) - levels
+    values = {"code": code, "window": f"{parameters['window_s']:.5g}", "delay": f"{parameters['step_to_read_s']:.5g}"}
+    for index, (level, charge) in enumerate(zip(levels, charges), start=1):
+        values[f"level{index}"] = f"{level:.6f}"
+        values[f"charge{index}"] = f"{charge:.6g}"
+    return values
+
+
 def capacitor_units(netlist):
     """Count each cell's MIM units between the named nodes, by width and length."""
     text = Path(netlist).read_text()
@@ -186,6 +222,22 @@ def capacitances(folder, header, units):
     return {name: sum(value[size] for size in listed) for name, listed in units.items()}
 
 
+def requested_code():
+    """MODEL_CODE, the code where the model and the transistors are compared, or None for the model's trim."""
+    text = os.environ.get("MODEL_CODE", "").strip()
+    if not text:
+        return None
+    if not text.isdigit() or not 0 < int(text) < trim.CODES - 1:
+        raise BenchError(f"MODEL_CODE {text!r} is not a code from 1 to {trim.CODES - 2}")
+    return int(text)
+
+
+def save(parameters, path):
+    path.write_text(json.dumps({key: value.tolist() if isinstance(value, np.ndarray) else value
+                                for key, value in parameters.items()}, indent=1))
+    return model.load_parameters(path)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -195,15 +247,16 @@ def main():
     log(f"model bench at {corner} in {folder}")
 
     try:
+        requested = requested_code()
         with ThreadPoolExecutor(WORKERS) as pool:
             # run the block benches, the trim's own decks first
             jobs = {"pedestal": pool.submit(simulate, deck("pedestal.sp", folder / "pedestal", header, netlist))}
             ends = {code: pool.submit(simulate, deck("amplifier_transfer.sp", folder / f"amplifier_{code}",
-                                                     header, netlist, code))
+                                                     header, netlist, {"code": code}))
                     for code in (0, trim.MID_CODE, trim.CODES - 1)}
             for name, bench in (("clocks", "clocks.sp"), ("track", "track_bandwidth.sp")):
                 jobs[name] = pool.submit(simulate, deck(bench, folder / name, header, netlist))
-            capacitors = capacitances(folder / "capacitors", header, capacitor_units(netlist))
+            capacitors = pool.submit(capacitances, folder / "capacitors", header, capacitor_units(netlist)).result()
             parameters = {"corner": corner, "temperature_c": float(os.environ.get("SIGNOFF_TEMP", "nan")),
                           "clock_jitter_s": CLOCK_JITTER_S, **capacitors}
             parameters.update(first_stage(jobs["pedestal"].result()))
@@ -219,39 +272,143 @@ def main():
             at_hold = {code: float(np.interp(hold, *curves[code])) for code in curves}
             lsb = (at_hold[0] - at_hold[trim.CODES - 1]) / (trim.CODES - 1)
             offset = at_hold[trim.MID_CODE] - VTARGET
-            code = trim.search(lambda trial: trim.decision(trial, offset, lsb))
+            trimmed = trim.search(lambda trial: trim.decision(trial, offset, lsb))
+            code = trimmed if requested is None else requested
             log(f"hold at vcal {hold:.4f} V, untrimmed offset {offset * 1e3:.1f} mV, lsb {lsb * 1e3:.3f} mV, "
-                f"code {code}")
+                f"trim code {trimmed}, stated code {code}")
+            parameters.update({"untrimmed_offset_v": offset, "lsb_v": lsb})
 
-            # start the transistor beat with that code where the model is compared
+            # transistor beats at the stated code and one code either side, where the model is compared
+            codes = (code - 1, code, code + 1) if corner in AGREEMENT_CORNERS else (code,)
+            beats = {}
             if corner in AGREEMENT_CORNERS:
-                top = coded_top(folder / "beat")
-                jobs["beat"] = pool.submit(simulate, deck("beat_coded.sp", folder / "beat", header, netlist, code, top))
+                for held in codes:
+                    top = coded_top(folder / f"beat_{held}")
+                    beats[held] = pool.submit(simulate, deck("beat_coded.sp", folder / f"beat_{held}", header,
+                                                             netlist, {"code": held}, top))
 
-            final = simulate(deck("amplifier_transfer.sp", folder / "amplifier_trimmed", header, netlist, code))
-            parameters.update(bandwidths(final, "amplifier_trimmed"))
-            sweep = transfer(folder / "amplifier_trimmed")
-            parameters.update({"amplifier_hold_v": sweep[0], "amplifier_out_v": sweep[1], "code": code,
-                               "untrimmed_offset_v": offset, "lsb_v": lsb})
+            # amplifier at each code: static sweep, and its read while hold steps
+            sweeps, steps = {}, {}
+            for held in codes:
+                sweeps[held] = pool.submit(simulate, deck("amplifier_transfer.sp", folder / f"amplifier_{held}",
+                                                          header, netlist, {"code": held}))
+                steps[held] = pool.submit(simulate_whole, deck("amplifier_step.sp", folder / f"step_{held}", header,
+                                                               netlist, step_values(parameters, held)))
+            found = {}
+            for held in codes:
+                sweeps[held].result()
+                sweep = transfer(folder / f"amplifier_{held}")
+                coded = {**parameters, "amplifier_hold_v": sweep[0], "amplifier_out_v": sweep[1], "code": held,
+                         **step_table(steps[held].result(), f"step_{held}")}
+                name = "model_parameters.json" if held == code else f"model_parameters_{held}.json"
+                found[held] = save(coded, folder / name)
 
-            # write the parameter file and read it back as the model does
-            path = folder / "model_parameters.json"
-            path.write_text(json.dumps({key: value.tolist() if isinstance(value, np.ndarray) else value
-                                        for key, value in parameters.items()}, indent=1))
-            figures = model.report(model.load_parameters(path))
+            # model figures at the stated code, then the transistors' beside them
+            figures = model.report(found[code])
             print(f"untrimmed_offset_mv = {offset * 1e3:.6g}")
+            print(f"trim_code = {trimmed}")
             print(f"code = {code}")
-
-            # compare with the transistors
-            if "beat" in jobs:
-                jobs["beat"].result()
-                beat = post.beat(folder / "beat", start=CODED_RECORD_START)
-                print(f"transistor_sfdr_db = {beat['sfdr_db']:.6g}")
-                print(f"transistor_gain = {beat['gain']:.6g}")
-                print(f"sfdr_error_db = {abs(figures['sfdr_db'] - beat['sfdr_db']):.6g}")
+            if beats:
+                transistors = {}
+                for held in codes:
+                    beats[held].result()
+                    transistors[held] = post.beat(folder / f"beat_{held}", start=CODED_RECORD_START)
+                at_code = transistors[code]
+                print(f"transistor_sfdr_db = {at_code['sfdr_db']:.6g}")
+                print(f"transistor_gain = {at_code['gain']:.6g}")
+                print(f"sfdr_error_db = {abs(figures['sfdr_db'] - at_code['sfdr_db']):.6g}")
+                log(f"{'code':>6} {'model dB':>9} {'transistors dB':>15}")
+                for held, side in zip(codes, ("below", "at", "above")):
+                    sfdr = measure.tone(model.beat_record(found[held]))["sfdr_db"]
+                    log(f"{held:>6} {sfdr:9.2f} {transistors[held]['sfdr_db']:15.2f}")
+                    if side != "at":
+                        print(f"code_{side} = {held}")
+                        print(f"sfdr_{side}_db = {sfdr:.6g}")
+                        print(f"transistor_sfdr_{side}_db = {transistors[held]['sfdr_db']:.6g}")
     except (BenchError, measure.MeasurementError, model.ParameterError) as error:
         sys.exit(f"model: {error}")
 
 
+def recorded(out, bench, corner):
+    """Figures of one corner's run of a bench in a signoff sim folder."""
+    try:
+        found = report.runs(out, bench)
+    except report.ReportError as error:
+        raise BenchError(str(error)) from error
+    if corner not in found:
+        raise BenchError(f"{out}: no {bench} run at {corner}")
+    return found[corner]
+
+
+def need(figures, names, where):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"{where} printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def record_table(folder, corners, command, source):
+    """The model beside the beat's own search at each corner, as markdown lines."""
+    lines = [f"Generated by `{command}` (rodscope/model_bench.py) from `signoff sim` runs of benches beat and "
+             f"model on {datetime.date.today().isoformat()}, {source}. The beat runs its own trim search; the "
+             "model and its step bench are held at the code where that search ended.", "",
+             "| corner | beat code | beat SFDR dB | model SFDR dB | model less beat dB | model's trim code "
+             "| beat gain | model gain |", "|---|---|---|---|---|---|---|---|"]
+    terms = ["| corner | " + " | ".join(model.TERMS) + " | level sum | rate sum | total sum |",
+             "|---" * (len(model.TERMS) + 4) + "|"]
+    agreement = []
+    for corner in corners:
+        beat = recorded(folder / "beat", "beat", corner)
+        found = recorded(folder / corner, "model", corner)
+        where = f"model run at {corner}"
+        beat_sfdr, beat_code, beat_gain = need(beat, ["sfdr_db", "final_code", "gain"], f"beat run at {corner}")
+        sfdr, code, trimmed, gain = need(found, ["sfdr_db", "code", "trim_code", "gain"], where)
+        if code != beat_code:
+            raise BenchError(f"{where} held code {code:.0f}, the beat ended at {beat_code:.0f}")
+        lines.append(f"| {corner} | {beat_code:.0f} | {beat_sfdr:.2f} | {sfdr:.2f} | {sfdr - beat_sfdr:+.2f} | "
+                     f"{trimmed:.0f} | {beat_gain:.4f} | {gain:.4f} |")
+        values = need(found, [f"term_{term}_db" for term in model.TERMS]
+                      + [f"{group}_sum_db" for group in ("level", "rate", "total")], where)
+        terms.append(f"| {corner} | " + " | ".join(f"{value:.1f}" for value in values) + " |")
+        if "transistor_sfdr_db" in found:
+            names = ["code_below", "sfdr_below_db", "transistor_sfdr_below_db", "transistor_sfdr_db",
+                     "code_above", "sfdr_above_db", "transistor_sfdr_above_db"]
+            below, model_below, beat_below, coded, above, model_above, beat_above = need(found, names, where)
+            agreement += [f"| {corner} | {below:.0f} | {model_below:.2f} | {beat_below:.2f} |",
+                          f"| {corner} | {code:.0f} | {sfdr:.2f} | {coded:.2f} |",
+                          f"| {corner} | {above:.0f} | {model_above:.2f} | {beat_above:.2f} |"]
+    lines += ["", "Spur of each model term alone, every other term straight, in dB against the fundamental:", "",
+              *terms]
+    if agreement:
+        lines += ["", "The model bench's agreement: the model and the transistor chain with the code held "
+                  "(benches/beat_coded.sp), at the code and one code either side:", "",
+                  "| corner | code | model SFDR dB | transistor SFDR dB |", "|---|---|---|---|", *agreement]
+    return lines
+
+
+def command_line(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m rodscope.model_bench")
+    commands = parser.add_subparsers(dest="command", required=True)
+    coded = commands.add_parser("code", help="final code of a beat run at one corner")
+    coded.add_argument("out")
+    coded.add_argument("corner")
+    tabled = commands.add_parser("table", help="the model beside the beat at every corner")
+    tabled.add_argument("folder", help="holds beat/, the beat's signoff sim folder, and one model folder a corner")
+    tabled.add_argument("corners", nargs="+")
+    tabled.add_argument("--command", required=True)
+    tabled.add_argument("--source", required=True)
+    options = parser.parse_args(arguments)
+    try:
+        if options.command == "code":
+            print(f"{recorded(options.out, 'beat', options.corner)['final_code']:.0f}")
+        else:
+            print("\n".join(record_table(Path(options.folder), options.corners, options.command, options.source)))
+    except (BenchError, KeyError) as error:
+        sys.exit(f"model: {error}")
+
+
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) > 1:
+        command_line(sys.argv[1:])
+    else:
+        main()

@@ -12,6 +12,14 @@ GAIN = 0.9
 CENTRE = 0.35
 
 
+def step_table(lag=lambda hold, step: 0.0 * hold):
+    """Step bench readings of an amplifier of unit gain with a given lag."""
+    holds, steps = np.meshgrid(np.linspace(0.8, 1.2, 5), np.linspace(-0.015, 0.015, 5))
+    holds, steps = holds.ravel(), steps.ravel()
+    return {"step_hold_v": holds.tolist(), "step_size_v": steps.tolist(),
+            "step_out_v": (holds + lag(holds, steps)).tolist()}
+
+
 def ideal_parameters(**changes):
     """A chain of straight stages with fast switches, so each test adds one known error."""
     levels = np.linspace(0.15, 0.55, 9)
@@ -23,8 +31,8 @@ def ideal_parameters(**changes):
         "track_levels_v": [0.15, 0.25, 0.35, 0.45, 0.55], "track_bandwidth_hz": [1e12] * 5, "track_time_s": 3e-9,
         "settle_levels_v": [0.9, 1.0, 1.1, 1.2, 1.3], "settle_tau_s": [1e-12] * 5, "window_s": 4e-9,
         "amplifier_hold_v": np.linspace(0.8, 1.6, 81).tolist(), "amplifier_out_v": np.linspace(0.8, 1.6, 81).tolist(),
-        "code": 128, "untrimmed_offset_v": 0.1, "lsb_v": 2.4e-3, "amplifier_levels_v": [0.9, 1.0, 1.1, 1.2, 1.3], "amplifier_bandwidth_hz": [1e12] * 5,
-        "step_to_read_s": 8e-9, "c1_f": 0.4e-12, "c2_f": 0.3e-12, "clock_jitter_s": 0.0,
+        "code": 128, "untrimmed_offset_v": 0.1, "lsb_v": 2.4e-3, **step_table(),
+        "c1_f": 0.4e-12, "c2_f": 0.3e-12, "clock_jitter_s": 0.0,
     }
     parameters.update(changes)
     return parameters
@@ -124,14 +132,125 @@ def test_jitter_noise_follows_tone_slope():
     assert found["jitter_v"] == pytest.approx(slope * 1e-12 * GAIN, rel=1e-3)
 
 
-@pytest.mark.parametrize("bandwidth", [1e12, 16e6])
-def test_long_record_noise_matches_estimate(bandwidth):
-    print(f"16 beat periods with the amplifier's loop at {bandwidth:.3g} Hz")
-    parameters = ideal_parameters(clock_jitter_s=2e-12, amplifier_bandwidth_hz=[bandwidth] * 5)
+@pytest.mark.parametrize("lag_slope", [0.0, -0.5])
+def test_long_record_noise_matches_estimate(lag_slope):
+    print(f"16 beat periods with the amplifier lagging {lag_slope} of each step")
+    parameters = ideal_parameters(clock_jitter_s=2e-12, **step_table(lambda hold, step: lag_slope * step))
     periods = 16
     spectrum = model.record_spectrum(model.long_record(parameters, periods, seed=7), periods)
     expected = model.noise(parameters)["total_v"] * 1e6
     assert spectrum["noise_uv"] == pytest.approx(expected, rel=0.15)
+
+
+BENCH_NOISE = {"plate_uv": 80.0, "hold_vhold_uv": 150.0, "hold_follower_uv": 120.0, "hold_gate_uv": 110.0,
+               "amplifier_uv": 250.0}
+
+
+def test_noise_bench_terms_reach_the_record():
+    print("16 beat periods with the noise bench's terms, lag -0.5 of each step")
+    parameters = ideal_parameters(**step_table(lambda hold, step: -0.5 * step))
+    expected = model.noise(parameters, BENCH_NOISE)
+    on_hold = math.sqrt(80 ** 2 + 150 ** 2 + 120 ** 2 + 110 ** 2)
+    # a sample on hold reaches out as (1 - 0.5) now and 0.5 in the next period
+    assert expected["hold_out_v"] * 1e6 == pytest.approx(on_hold * math.hypot(0.5, 0.5), rel=1e-3)
+    assert expected["total_v"] * 1e6 == pytest.approx(math.hypot(on_hold * math.hypot(0.5, 0.5), 250), rel=1e-3)
+    assert expected["ktc1_v"] == expected["ktc2_v"] == 0.0
+    spectrum = model.record_spectrum(model.long_record(parameters, 16, seed=7, bench=BENCH_NOISE), 16)
+    assert spectrum["noise_uv"] == pytest.approx(expected["total_v"] * 1e6, rel=0.1)
+
+
+def test_noise_bench_folder_without_runs_fails(tmp_path):
+    with pytest.raises(model.ParameterError):
+        model.bench_noise(tmp_path, "tt")
+
+
+# window and hold phases
+SETTLE = 2e-9
+WINDOW = 2e-9
+CHARGE = 2e-3
+
+
+def charged_parameters(slope=0.0, **changes):
+    """Window of one time constant, and a gate charge of CHARGE at 1 V that grows by slope per volt."""
+    parameters = ideal_parameters(settle_tau_s=[SETTLE] * 5, window_s=WINDOW, **changes)
+    ybuf = np.asarray(parameters["ybuf_v"])
+    parameters["hold_v"] = (ybuf + CHARGE + slope * (ybuf - 1.0)).tolist()
+    return parameters
+
+
+def test_window_settles_before_the_charge_lands():
+    print("ybuf steps from 1.00 V to 1.01 V with a window of one time constant and 2 mV of gate charge")
+    chain = model.Chain(charged_parameters())
+    residue = math.exp(-1)
+    ybuf = np.array([1.0] * 30 + [1.01, 1.01])
+    window, hold = chain.hold_periods(ybuf)
+
+    # settled: w = y + q r / (1 - r), so that w + q carries into the next window
+    settled = 1.0 + CHARGE * residue / (1 - residue)
+    assert window[29] == pytest.approx(settled, abs=1e-9)
+    assert hold[29] == pytest.approx(settled + CHARGE, abs=1e-9)
+
+    # first window after the step starts from the charged hold
+    first = 1.01 + (settled + CHARGE - 1.01) * residue
+    assert window[30] == pytest.approx(first, abs=1e-9)
+    assert hold[30] == pytest.approx(first + CHARGE, abs=1e-9)
+
+    # the charge landing before the window, or twice, moves these by over 0.4 mV
+    assert abs(1.01 + (settled - 1.01) * residue + CHARGE - window[30]) > 4e-4
+    assert abs(first + 2 * CHARGE - hold[30]) > 1e-3
+
+
+def one_pole_read(level, step, tau, delay):
+    """Closed form: one-pole amplifier read delay after each window opens on a staircase.
+
+    Hold steps by step as each window opens and C2's charge lands WINDOW
+    later, to leave at the next opening; level is the window's level.
+    """
+    decay = math.exp(-1 / model.CLOCK_HZ / tau)
+    behind = step * math.exp(-delay / tau) / (1 - decay)
+    charge_behind = CHARGE * (math.exp(-(delay - WINDOW) / tau) - math.exp(-delay / tau)) / (1 - decay)
+    return level + CHARGE - behind - charge_behind
+
+
+def simulate_one_pole(windows, tau, delay, steps_per_period=2000):
+    """Time-stepped one-pole amplifier on the two-part hold of each period, read delay after each opening."""
+    period = 1 / model.CLOCK_HZ
+    dt = period / steps_per_period
+    out = windows[0] + CHARGE
+    reads = []
+    for level in windows:
+        for index in range(steps_per_period):
+            time = index * dt
+            hold = level + (CHARGE if time >= WINDOW else 0.0)
+            out = hold + (out - hold) * math.exp(-dt / tau)
+            if abs(time + dt - delay) < dt / 2:
+                reads.append(out)
+    return np.array(reads)
+
+
+# The step bench reads a steady staircase, so the model takes each period's
+# lag at its own step; the beat's step changes slowly enough that a one-pole
+# amplifier up to about 5 ns stays within 50 uV of the time-stepped one.
+@pytest.mark.parametrize("tau", [3e-9, 5e-9])
+def test_amplifier_read_of_the_window_and_the_charge(tau):
+    print(f"one-pole amplifier of {tau * 1e9:.0f} ns read 7 ns after each opening, beat of 0.3 V")
+    delay = 7e-9
+    table = step_table(lambda hold, step: one_pole_read(hold - CHARGE, step, tau, delay) - hold)
+    chain = model.Chain(charged_parameters(**table))
+    ybuf = 1.0 + 0.15 * np.sin(2 * np.pi * np.arange(200) / 100)
+    window, hold = chain.hold_periods(ybuf)
+    reads = chain.read(window, hold)[100:]
+    expected = simulate_one_pole(window, tau, delay)[100:]
+    assert np.max(np.abs(reads - expected)) < 50e-6
+
+    # a table with the charge on hold for the whole period, or twice the charge, misses by far more
+    whole = step_table(lambda hold, step: one_pole_read(hold - CHARGE, step, tau, delay) - hold
+                       + CHARGE * (math.exp(-(delay - WINDOW) / tau) - math.exp(-delay / tau))
+                       / (1 - math.exp(-1 / model.CLOCK_HZ / tau)))
+    double = step_table(lambda hold, step: 2 * (one_pole_read(hold - CHARGE, step, tau, delay) - hold))
+    for wrong in (whole, double):
+        chain = model.Chain(charged_parameters(**wrong))
+        assert np.max(np.abs(chain.read(window, hold)[100:] - expected)) > 150e-6
 
 
 # parameter files
