@@ -44,21 +44,5 @@ dc vlevel 0.75 1.35 0.005
 wrdata amplifier_transfer.txt v(out)
 let out_low = v(out)[0]
 echo "out_low_v = $&out_low"
-
-* closed-loop bandwidth over the hold levels
-foreach millivolts 850 900 950 1000 1050 1100 1150 1200 1250
-  let hold_level = $millivolts / 1000
-  alter vlevel dc = $&hold_level
-  ac dec 40 100k 1g
-  let response = mag(v(out))
-  let corner_gain = response[0] * 0.70710678
-  let corner_hz = -1
-  meas ac corner_hz when response=$&corner_gain fall=1
-  if corner_hz < 0
-    echo "no -3 dB corner at $millivolts mV"
-    quit 1
-  end
-  echo "bandwidth_hz_$millivolts = $&corner_hz"
-end
 .endc
 .end

@@ -1,12 +1,12 @@
 rodscope beat with the trim code set, one beat period of a 99 MHz tone
-* The model bench runs this deck with the code of its own trim. It includes
-* the top level with the search's cell replaced by trim_hold below, which
-* holds the code and the signal leg as the search leaves them, so the record
-* starts at 1.006 us, once bias and vhold have settled, instead of after a
-* search.
+* The model bench runs this deck at the code it states and one code either
+* side. It includes the top level with the search's cell replaced by
+* trim_hold below, which holds the code and the signal leg as the search
+* leaves them, so the record starts at 1.006 us, once bias and vhold have
+* settled, instead of after a search.
 .include circuits/rodscope.spice
 
-* trim code, set by the model for each run
+* trim code, set by the model bench for each run
 .param code=128
 
 * search's place: strobe and output inverters of trim_logic, code from the parameter

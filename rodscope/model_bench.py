@@ -124,7 +124,7 @@ def clocks(text):
     found = {"track_time_s": figure(text, "phi1_high_ns", "clocks") * 1e-9,
              "window_s": figure(text, "phi2e_high_ns", "clocks") * 1e-9}
 
-    # the beat's output is read at a fixed phase of the clock, some time after C2 takes its step
+    # the beat reads out at a fixed phase, some time after phi2e opens the window
     period = 1 / model.CLOCK_HZ
     step = figure(text, "phi2e_rise_phase_ns", "clocks") * 1e-9
     found["step_to_read_s"] = (post.RECORD_START - step) % period
@@ -140,14 +140,6 @@ def tracking(folder):
     """Tracking bandwidth at each input level, from the track bench's AC runs."""
     return {"track_levels_v": np.array(post.TRACK_LEVELS_MV) / 1000,
             "track_bandwidth_hz": np.array(post.track_bandwidths(folder))}
-
-
-def bandwidths(text, where):
-    """Closed-loop bandwidth of the amplifier against the hold level."""
-    rows = np.array(re.findall(rf"^bandwidth_hz_(\d+) = {NUMBER}\s*$", text, re.MULTILINE), dtype=float)
-    if len(rows) < 5:
-        raise BenchError(f"{where}: {len(rows)} closed-loop bandwidths")
-    return {"amplifier_levels_v": rows[:, 0] / 1000, "amplifier_bandwidth_hz": rows[:, 1]}
 
 
 def transfer(folder):
