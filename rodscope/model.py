@@ -18,6 +18,7 @@ TONE_CENTRE = 0.35
 TONE_AMPLITUDE = 0.2
 RECORD_COUNT = 100
 TRACK_STEPS = 400
+PULSE_PERIODS = 20
 
 # parameters that every corner's file must hold
 PARAMETERS = {
@@ -26,7 +27,7 @@ PARAMETERS = {
     "track_levels_v": list, "track_bandwidth_hz": list, "track_time_s": float,
     "settle_levels_v": list, "settle_tau_s": list, "window_s": float,
     "amplifier_hold_v": list, "amplifier_out_v": list, "code": int, "untrimmed_offset_v": float, "lsb_v": float,
-    "step_hold_v": list, "step_size_v": list, "step_out_v": list,
+    "step_hold_v": list, "step_size_v": list, "step_out_v": list, "step_to_read_s": float,
     "c1_f": float, "c2_f": float, "clock_jitter_s": float,
 }
 
@@ -83,7 +84,7 @@ def load_parameters(path):
             raise ParameterError(f"{path}: {first} and {second} differ in length")
     if len(parameters["step_hold_v"]) < 9:
         raise ParameterError(f"{path}: the step table needs at least nine readings")
-    for name in ("track_time_s", "window_s", "c1_f", "c2_f"):
+    for name in ("track_time_s", "window_s", "c1_f", "c2_f", "step_to_read_s"):
         if parameters[name] <= 0:
             raise ParameterError(f"{path}: parameter {name} must be positive")
     return parameters
@@ -189,6 +190,7 @@ class Chain:
         self.amplifier = self.lag = None
         if "step_hold_v" not in p:
             return
+        self.step_to_read = p["step_to_read_s"]
         self.amplifier = Curve(np.asarray(p["amplifier_hold_v"]), np.asarray(p["amplifier_out_v"]), degree=5,
                                straight="amplifier" in straight)
         step_hold = np.asarray(p["step_hold_v"])
@@ -221,13 +223,12 @@ class Chain:
             time = time + step
         return x
 
-    def hold_periods(self, ybuf, sampled=None):
+    def hold_periods(self, ybuf):
         """Window level and hold level of each period.
 
         In the window hold settles from the last period's hold towards ybuf
         and carries no gate charge: w = ybuf + (h_last - ybuf) exp(-W / tau(ybuf)).
-        When the window closes, the gate charge lands: h = w + q(w). sampled,
-        if given, is the noise that C2 freezes with the window's level.
+        When the window closes, the gate charge lands: h = w + q(w).
         """
         ybuf = np.asarray(ybuf, dtype=float)
         window = np.empty_like(ybuf)
@@ -236,8 +237,6 @@ class Chain:
         for index, level in enumerate(ybuf):
             residue = math.exp(-self.window / float(self.settle_tau(level)))
             window[index] = level + (last - level) * residue
-            if sampled is not None:
-                window[index] += sampled[index]
             hold[index] = last = window[index] + float(self.charge(window[index]))
         return window, hold
 
@@ -250,26 +249,43 @@ class Chain:
         steps = np.diff(window, prepend=window[-1])
         return self.amplifier(hold) + self.lag(hold, steps)
 
-    def sample(self, source, instants, kick=None):
-        """Output once a clock period for the given source, each stage in turn.
+    def pulse_response(self, level, count):
+        """Out's reading in each period after a sample frozen on hold, per volt.
 
-        kick, if given, holds three arrays of noise: on the first plate, on
-        hold as C2 samples it, and at out; jitter moves the instants themselves.
+        The sample sits on hold from the window's close until the next
+        window opens. The amplifier is taken as the one pole whose staircase
+        lag matches the step bench's at this level, because the step bench
+        reads steady staircases and a lone sample is no staircase:
+        lag slope = -A' exp(-d/tau) / (1 - exp(-T/tau)), d the read's delay.
         """
+        period = 1 / CLOCK_HZ
+        delay, window = self.step_to_read, self.window
+        static = float(self.amplifier.slope(level))
+        target = abs(float(self.lag.step_slope(level)) / static)
+        low, high = 1e-13, 1e-6
+        for _ in range(200):
+            tau = math.sqrt(low * high)
+            if math.exp(-delay / tau) / (1 - math.exp(-period / tau)) < target:
+                low = tau
+            else:
+                high = tau
+        decay = math.exp(-period / tau)
+        response = np.empty(count)
+        response[0] = 1 - math.exp(-(delay - window) / tau)
+        response[1:] = (1 - math.exp(-(period - window) / tau)) * math.exp(-delay / tau) * decay ** np.arange(count - 1)
+        return static * response
+
+    def sample(self, source, instants):
+        """Output once a clock period for the given source, each stage in turn."""
         x = self.track(source, instants)
 
         # first track-and-hold and its follower
         plate = self.pedestal(x) + self.sharing * self.vhold(x)
-        if kick is not None:
-            plate = plate + kick[0]
         ybuf = self.follower(plate)
 
         # second track-and-hold, then the amplifier
-        window, hold = self.hold_periods(ybuf, None if kick is None else kick[1])
-        out = self.read(window, hold)
-        if kick is not None:
-            out = out + kick[2]
-        return out
+        window, hold = self.hold_periods(ybuf)
+        return self.read(window, hold)
 
 
 def tone(time):
@@ -327,10 +343,9 @@ def noise(parameters, bench=None):
     as HOLD_NOISE and OUT_NOISE name them) stand in for both: the hold terms
     are frozen on C2 with the window's level, the amplifier's at out.
 
-    A sample frozen on hold reaches out through the amplifier's read twice:
-    as the static slope plus the lag's step slope in its own period, and
-    less the step slope in the next. Jitter moves the sampling instant on
-    the tone's slope, and its figure is the clock pin's operating condition,
+    A sample frozen on hold reaches out over several periods, as
+    Chain.pulse_response gives it. Jitter moves the sampling instant on the
+    tone's slope, and its figure is the clock pin's operating condition,
     because ngspice's devices make no noise in a transient.
     """
     p = parameters
@@ -345,9 +360,10 @@ def noise(parameters, bench=None):
     ybuf = float(chain.follower(plate))
     hold = float(chain.output_sampler(ybuf))
     static = float(chain.amplifier.slope(hold))
-    lagging = float(chain.lag.step_slope(hold))
-    after_hold = math.hypot(static + lagging, lagging)
-    after_c2 = abs(float(chain.output_sampler.slope(ybuf))) * after_hold
+    response = chain.pulse_response(hold, PULSE_PERIODS)
+    after_hold = float(np.sqrt(np.sum(response ** 2)))
+    to_hold = abs(float(chain.output_sampler.slope(ybuf)))
+    after_c2 = to_hold * after_hold
 
     if bench is None:
         ktc1 = math.sqrt(BOLTZMANN * kelvin / plate_capacitance) * after_plate * after_c2
@@ -365,36 +381,47 @@ def noise(parameters, bench=None):
     return {"ktc1_v": ktc1, "ktc2_v": ktc2, "hold_v": on_hold, "hold_out_v": hold_out, "out_v": at_out,
             "jitter_s": jitter, "jitter_v": jitter_noise,
             "total_v": math.sqrt(ktc1 ** 2 + ktc2 ** 2 + hold_out ** 2 + at_out ** 2 + jitter_noise ** 2),
-            "plate_capacitance_f": plate_capacitance, "first_gain": first_gain,
-            "gain_after_plate": after_plate * after_c2, "reading": after_hold / abs(static)}
+            "plate_capacitance_f": plate_capacitance, "first_gain": first_gain, "after_plate": after_plate,
+            "to_hold": to_hold, "response": response, "reading": after_hold / abs(static)}
 
 
 def long_record(parameters, periods, seed, bench=None):
     """A record over several beat periods with the sampled noise and jitter drawn per sample.
 
-    bench is as for noise(): without it, kT/C of C1 and C2 is drawn on the
-    capacitors; with it, the noise bench's hold terms are drawn on hold and
-    its amplifier term at out.
+    bench is as for noise(). The noise is small, so it is carried beside the
+    beat: each sample's noise is referred to hold, passed through the
+    amplifier's pulse response and added to the beat, with the amplifier's
+    own term at out.
     """
     count = RECORD_COUNT * periods
     chain = Chain(parameters)
     found = noise(parameters, bench)
     generator = np.random.default_rng(seed)
     kelvin = parameters["temperature_c"] + 273.15
+    moments = instants(count)
+    record = chain.sample(tone, moments)
 
-    # draw each sampling instant's jitter and each sample's noise, with one
-    # quiet beat period ahead so that C2 and the amplifier start settled
-    lead = RECORD_COUNT
-    moments = instants(lead + count)
-    moments[lead:] += generator.normal(0.0, found["jitter_s"], count)
-    kicks = np.zeros((3, lead + count))
+    # jitter on the tone's slope, through the first stage and the follower
+    jitter = generator.normal(0.0, found["jitter_s"], count)
+    slope = 2 * np.pi * TONE_HZ * TONE_AMPLITUDE * np.cos(2 * np.pi * TONE_HZ * moments)
+    to_hold = found["first_gain"] * found["after_plate"] * found["to_hold"]
+    on_hold = slope * jitter * to_hold
+
+    # sampled noise on hold, and the amplifier's at out
     if bench is None:
-        kicks[0, lead:] = generator.normal(0.0, math.sqrt(BOLTZMANN * kelvin / found["plate_capacitance_f"]), count)
-        kicks[1, lead:] = generator.normal(0.0, math.sqrt(BOLTZMANN * kelvin / parameters["c2_f"]), count)
+        plate = generator.normal(0.0, math.sqrt(BOLTZMANN * kelvin / found["plate_capacitance_f"]), count)
+        on_hold += plate * found["after_plate"] * found["to_hold"]
+        on_hold += generator.normal(0.0, math.sqrt(BOLTZMANN * kelvin / parameters["c2_f"]), count) * found["to_hold"]
+        at_out = np.zeros(count)
     else:
-        kicks[1, lead:] = generator.normal(0.0, found["hold_v"], count)
-        kicks[2, lead:] = generator.normal(0.0, found["out_v"], count)
-    return chain.sample(tone, moments, kick=kicks)[lead:]
+        on_hold += generator.normal(0.0, found["hold_v"], count)
+        at_out = generator.normal(0.0, found["out_v"], count)
+
+    # each sample reaches out over the following periods, wrapping round the record
+    response = np.zeros(count)
+    response[:PULSE_PERIODS] = found["response"]
+    spread = np.real(np.fft.ifft(np.fft.fft(on_hold) * np.fft.fft(response)))
+    return record + spread + at_out
 
 
 def record_spectrum(record, periods):

@@ -31,7 +31,7 @@ def ideal_parameters(**changes):
         "track_levels_v": [0.15, 0.25, 0.35, 0.45, 0.55], "track_bandwidth_hz": [1e12] * 5, "track_time_s": 3e-9,
         "settle_levels_v": [0.9, 1.0, 1.1, 1.2, 1.3], "settle_tau_s": [1e-12] * 5, "window_s": 4e-9,
         "amplifier_hold_v": np.linspace(0.8, 1.6, 81).tolist(), "amplifier_out_v": np.linspace(0.8, 1.6, 81).tolist(),
-        "code": 128, "untrimmed_offset_v": 0.1, "lsb_v": 2.4e-3, **step_table(),
+        "code": 128, "untrimmed_offset_v": 0.1, "lsb_v": 2.4e-3, **step_table(), "step_to_read_s": 7e-9,
         "c1_f": 0.4e-12, "c2_f": 0.3e-12, "clock_jitter_s": 0.0,
     }
     parameters.update(changes)
@@ -151,12 +151,37 @@ def test_noise_bench_terms_reach_the_record():
     parameters = ideal_parameters(**step_table(lambda hold, step: -0.5 * step))
     expected = model.noise(parameters, BENCH_NOISE)
     on_hold = math.sqrt(80 ** 2 + 150 ** 2 + 120 ** 2 + 110 ** 2)
-    # a sample on hold reaches out as (1 - 0.5) now and 0.5 in the next period
-    assert expected["hold_out_v"] * 1e6 == pytest.approx(on_hold * math.hypot(0.5, 0.5), rel=1e-3)
-    assert expected["total_v"] * 1e6 == pytest.approx(math.hypot(on_hold * math.hypot(0.5, 0.5), 250), rel=1e-3)
+    reading = expected["reading"]
+    assert 0.2 < reading < 1.0
+    assert expected["hold_out_v"] * 1e6 == pytest.approx(on_hold * reading, rel=1e-6)
+    assert expected["total_v"] * 1e6 == pytest.approx(math.hypot(on_hold * reading, 250), rel=1e-6)
     assert expected["ktc1_v"] == expected["ktc2_v"] == 0.0
     spectrum = model.record_spectrum(model.long_record(parameters, 16, seed=7, bench=BENCH_NOISE), 16)
     assert spectrum["noise_uv"] == pytest.approx(expected["total_v"] * 1e6, rel=0.1)
+
+
+@pytest.mark.parametrize("tau", [2e-9, 12e-9])
+def test_pulse_response_of_a_one_pole_amplifier(tau):
+    print(f"a sample frozen on hold, read by a one-pole amplifier of {tau * 1e9:.0f} ns")
+    delay, window, period = 7e-9, 4e-9, 1 / model.CLOCK_HZ
+    lag = math.exp(-delay / tau) / (1 - math.exp(-period / tau))
+    chain = model.Chain(ideal_parameters(window_s=window, step_to_read_s=delay,
+                                         **step_table(lambda hold, step: -lag * step)))
+    response = chain.pulse_response(1.0, 6)
+
+    # time-stepped: the sample sits on hold from the close until the next opening
+    steps = 4000
+    dt = period / steps
+    out, reads = 0.0, []
+    for count in range(6):
+        for index in range(steps):
+            time = count * period + index * dt
+            hold = 1.0 if window <= time < period else 0.0
+            out = hold + (out - hold) * math.exp(-dt / tau)
+            if abs(index * dt + dt - delay) < dt / 2:
+                reads.append(out)
+    assert np.allclose(response, reads, atol=2e-3)
+    assert np.all(response <= 1.0)
 
 
 def test_noise_bench_folder_without_runs_fails(tmp_path):
