@@ -3,8 +3,9 @@ and the noise bench at each corner, the first track-and-hold and its follower ex
 
 ## Spectrum over 16 beat periods with the noise bench's terms and clock jitter
 
-Each sample draws the noise bench's hold terms on hold as its window closes, its amplifier term at
-out, and the clock pin's 2 ps rms jitter, with the model held at the beat's code.
+Each sample draws the noise bench's hold terms on hold as its window closes and the clock pin's
+2 ps rms jitter on the tone's slope, both read at out through the amplifier's pulse response, and
+the bench's amplifier term at out. The model is held at the beat's code.
 
 ### tt
 
