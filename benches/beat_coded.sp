@@ -80,10 +80,14 @@ Cdone done 0 5f
 * KLU runs this chain about 10% faster than the default solver.
 .option klu
 
+* The step is 50 ps, half the beat bench's. At 0.1 ns the first stage
+* carried spurs near -64 dB that changed with the code, and the tt figure
+* moved by up to 0.8 dB from one code to the next; at 50 ps codes 164 and
+* 165 agree within 0.05 dB.
 .control
 set num_threads=1
 save v(out) v(xdut.y) v(xdut.ybuf) v(xdut.hold) v(xdut.phi1) v(xdut.phi2e)
-tran 0.1n 2.0u 0 0.1n
+tran 50p 2.0u 0 50p
 write beat.raw v(out) v(xdut.y) v(xdut.ybuf) v(xdut.hold) v(xdut.phi1) v(xdut.phi2e)
 .endc
 .end

@@ -20,6 +20,6 @@ The model bench's agreement: the model and the transistor chain with the code he
 
 | corner | code | model SFDR dB | transistor SFDR dB |
 |---|---|---|---|
-| tt | 163 | 52.76 | 52.48 |
-| tt | 164 | 52.73 | 52.44 |
-| tt | 165 | 52.70 | 51.68 |
+| tt | 163 | 52.76 | 52.58 |
+| tt | 164 | 52.73 | 52.61 |
+| tt | 165 | 52.70 | 52.62 |
