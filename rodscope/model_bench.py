@@ -230,7 +230,8 @@ def save(parameters, path):
     return model.load_parameters(path)
 
 
-def main():
+def main(compare=True):
+    """Run the model at the bench's corner, and the transistors beside it where compare asks."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -271,9 +272,10 @@ def main():
             parameters.update({"untrimmed_offset_v": offset, "lsb_v": lsb})
 
             # transistor beats at the stated code and one code either side, where the model is compared
-            codes = (code - 1, code, code + 1) if corner in AGREEMENT_CORNERS else (code,)
+            agreement = compare and corner in AGREEMENT_CORNERS
+            codes = (code - 1, code, code + 1) if agreement else (code,)
             beats = {}
-            if corner in AGREEMENT_CORNERS:
+            if agreement:
                 for held in codes:
                     top = coded_top(folder / f"beat_{held}")
                     beats[held] = pool.submit(simulate, deck("beat_coded.sp", folder / f"beat_{held}", header,
@@ -384,12 +386,16 @@ def command_line(arguments):
     coded = commands.add_parser("code", help="final code of a beat run at one corner")
     coded.add_argument("out")
     coded.add_argument("corner")
+    commands.add_parser("alone", help="the model at the bench's corner, without the transistor beats")
     tabled = commands.add_parser("table", help="the model beside the beat at every corner")
     tabled.add_argument("folder", help="holds beat/, the beat's signoff sim folder, and one model folder a corner")
     tabled.add_argument("corners", nargs="+")
     tabled.add_argument("--command", required=True)
     tabled.add_argument("--source", required=True)
     options = parser.parse_args(arguments)
+    if options.command == "alone":
+        main(compare=False)
+        return
     try:
         if options.command == "code":
             print(f"{recorded(options.out, 'beat', options.corner)['final_code']:.0f}")
