@@ -530,3 +530,96 @@ amplifier passes on only part of C2's gate charge, and the model, which passes a
 own total at the ss corners was -49.9 dB; the model's group sums give -47.1 dB at ss_cold and
 -42.8 dB at ss_hot, with the second track-and-hold's charge and the amplifier over their lines
 (-68 and -80 dB).
+
+Review of the built specification
+---------------------------------
+
+Once every row was built, the chain's CI was run on a clean clone and its circuits, benches,
+model and drawn core were read as a design review. The nine findings, G1 to G9, and the runs
+that cover them are below. Figures name their bench and corner; extracted means the drawn core
+(sampler_core) from its layout and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The loop bench held the DAC at code 128. At code 255 the DAC's 64 uA through Rf left the
+       output stage 56 uA, and the margin at ff_hot was 50.3 degrees (``loop_gain.sp``, run here
+       at the three codes).
+     - blocks phase_margin
+     - A 160 uA sink, degenerated like its mirror, 32 drive units and a 3 kohm nulling resistor:
+       the stage keeps 96 uA at code 255. The comparator load is the comparator cell itself.
+     - ``loop_gain.sp`` at every corner prints the margin at codes 0, 128 and 255 and gives the
+       worst to the row ``phase_margin``: {pm_worst} worst, {pm_tt} at tt. The closed loop
+       at code 128 stays {closed_range}.
+   * - G2
+     - The agreement row read the transistors at the model's own code, and one code moved the
+       transistor SFDR by 1.4 dB.
+     - weakens model_agreement
+     - The model bench holds the model and the chain at one stated code and prints both one code
+       either side. The 1.4 dB was the transient's 0.1 ns step, not the circuit: with the code
+       held, y carried H4 and H5 near -65 dB at code 165 and -76 dB at 164, and at 50 ps both
+       codes agree within 0.05 dB. The held-code beat now runs at 50 ps.
+     - Bench ``model`` at tt (row ``model_agreement``): {agree_detail}. Design failures,
+       "SFDR moved by one code".
+   * - G3
+     - The model put C2's gate charge on the amplifier for the whole period and read the
+       amplifier as one small-signal pole; the two errors cancelled at tt.
+     - weakens the model
+     - Each period runs the phi2e window (hold settles towards ybuf, no charge) and then the hold
+       phase (charge on hold). The amplifier's read comes from ``amplifier_step.sp``, which
+       steps hold by up to 15 mV across the hold range at the trimmed code. pytest checks the
+       split against a closed form.
+     - ``make model-table`` (doc/records/model_table.md): {model_table_summary}
+   * - G4
+     - The long records held only kT/C and jitter, so the datasheet's SNR was too high.
+     - overstated SNR
+     - The records draw the noise bench's terms (plate, vhold loop, follower, gate, amplifier) as
+       sampled noise at the same corner, each read through the amplifier's pulse response.
+     - ``make model-records`` (doc/records/model_records.md): 249 to 289 uV at out and an SNR of
+       52.0 to 53.6 dB, model, before the amplifier repair.
+   * - G5
+     - The noise row had 6 uV of room with the clock path's jitter left out.
+     - endangers noise
+     - ``clock_jitter.sp`` bounds the sampling edge's jitter from .noise of the phi1e chain, stage
+       by stage through each edge's slope. ``noise.sp`` prints the amplifier line by source, and
+       the sink's term was cut by degeneration.
+     - Bench ``jitter`` at every corner: {jitter_summary}. Bench ``noise``: {noise_summary}.
+       The plan's 360 uV stays pending.
+   * - G6
+     - About 115 ohm of unextracted wiring in the sampling loop.
+     - degrades bandwidth, sfdr and noise margins
+     - Via arrays at every riser end, a 1.2 um x strap, M2 against the array with a short return
+       to nearby vss pins.
+     - ``make resistance-records`` (doc/records/resistance.md): the loop's wiring falls to 38 ohm,
+       the worst bandwidth with resistance is 487.7 MHz (ss_hot, from 434.5) and the beat at
+       ss_cold 47.70 dB.
+   * - G7
+     - The follower cell had no substrate tap, so its extraction held an untied substrate node.
+     - extracted rows assumed an ideal substrate
+     - A ptap ring on vss around and between the follower's n-wells.
+     - The core configuration's extraction (``signoff run signoff/rodscope_core.toml``), with no
+       untied substrate node.
+   * - G8
+     - The core was two cells joined by an ideal wire, and y and ybuf were not drawn.
+     - degrades trust in every extracted row
+     - One drawn cell, sampler_core, with y short on met4 over its plate, ybuf at the edge
+       towards C2, clock pins away from x and y, and a vss shield between the a and x tracks.
+     - The core configuration (DRC, LVS, bandwidth {bw_worst}) and every bench of the chain.
+   * - G9
+     - The README had lost its block diagram and results table.
+     - usability
+     - The README opens with the design, a block diagram and the results table.
+     - Reading the README.
+
+The repair of G1 cost 40 uA of supply current (72 uW at tt) and, before the mirror was
+degenerated, 17 uV of output noise at ff_hot; the degeneration took back more than that
+(Design failures, "Output noise of 411 uV after the phase margin repair"). The clock generator
+and the trim logic's boundary were rebuilt from the project's own gates on the way, which halved
+the chain's simulation time.

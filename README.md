@@ -12,10 +12,39 @@ signal path inverts. The output is therefore the input inverted and reversed in 
 equivalent time it is -vin(-t) about 0.9 V, and your ADC must read the record in reverse order
 to see the input's shape.
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the block diagram, ports, operating
-conditions, clock phases, trim sequence and every row of the specification with its typical and
-worst figure and the run that made it. The design's history is in doc/design_failures.md, and the
-review findings with the runs that cover them are in doc/design_review.rst.
+```
+ vin --200R--[mux]--a--[M1]--x--||C1--y--[follower]--ybuf--[TG]--hold--[amp + Rf]--out (2 pF)
+ vcal ---------^           vhold-/ |                          |                ^  |
+                                  M2                          C2        trim DAC  [comparator]
+ clk --> clock generator (phi1, phi1e, phi2, phi2e)              code[7:0] <-- trim logic <-- trim_clk, rst_n
+```
+
+## Results
+
+Every row below is judged by `signoff run` on every landing. Typical is the tt figure (1.8 V,
+27 C); worst is the figure nearest the limit over tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+105 C) and ff_hot (1.98 V, 105 C). Extracted means the drawn core (the first track-and-hold with
+its follower) from its layout, capacitance only, and every other block as its schematic. The run
+is {RUN}.
+
+| row | limit | typical | worst | source | bench |
+|---|---|---|---|---|---|
+| beat SFDR, 0.4 Vpp at 99 MHz | at least 42 dB (45 dB project margin) | {sfdr_tt} | {sfdr_worst} | extracted | beat |
+| beat gain | 0.8 to 1.05 | {gain_tt} | {gain_worst} | extracted | beat |
+| tracking bandwidth | at least 300 MHz | {bw_tt} | {bw_worst} | extracted | track |
+| trim error, 20 mismatch samples | at most 10 mV at tt | {trim_typ} | {trim_worst} | extracted | trim |
+| output noise estimate | at most 400 uV rms | {noise_tt} | {noise_worst} | extracted | noise |
+| output noise, the plan's budget | at most 360 uV rms | {noise_tt} | {noise_worst}, not met | extracted | noise |
+| phase margin, codes 0, 128 and 255 | at least 55 degrees | {pm_tt} | {pm_worst} | schematic | loop |
+| supply power while sampling | at most 2.2 mW at tt | {power_tt} | {power_worst} | extracted | beat |
+| model SFDR against the transistors | at most 3 dB at tt | {agree_tt} | | model and extracted | model |
+| switch resistance change, slow corners | at most 15 ohm | | {rsw_worst}, not met | extracted | track |
+
+The stretch rows, 50 dB of SFDR at tt and a pedestal spread within 1 mV, give {stretch}. The
+datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, operating conditions, clock
+phases, trim sequence and every row of the specification and of the project with its figure at
+each corner and the run that made it. The design's history is in doc/design_failures.md, and
+the review findings with the runs that cover them are in doc/design_review.rst.
 
 ![drawn core](doc/core_layout.png)
 
@@ -37,10 +66,8 @@ Both install the Python packages of `requirements.txt` first and draw the core w
 under build/. `make` prints the beat figures and the rows they meet. `make test` runs pytest on
 the measurements, the model and the trim model, then `signoff run` on the drawn core's
 configuration (`signoff/rodscope_core.toml`) and on the whole chain (`signoff/rodscope.toml`).
-`.ci/run` runs it after installing what it needs; on a fresh clone with an empty HOME it took
-1496 s (24.9 minutes) on 8 cores in the last run, and 2205 s in the run before it with the same
-decks, when the beats took 11.1 to 11.8 minutes against 7.8 and the trim samples up to 9.2 against 5.0
-(Design failures, "CI of 36.8 minutes"). Raw files are read with spicelib's
+`.ci/run` runs it after installing what it needs and prints the CPU time of the whole run
+(user plus system) at its end, because a landing may run on two cores. {CI_TIME} Raw files are read with spicelib's
 reader (`rodscope/measure.py`).
 
 Work on one bench at one corner with `signoff sim signoff/rodscope.toml BENCH --corner tt`.
@@ -50,11 +77,14 @@ Work on one bench at one corner with `signoff sim signoff/rodscope.toml BENCH --
 | beat | the whole chain: reset, trim, one beat period of the 99 MHz tone |
 | trim | the trim with the input held at vcal |
 | track, pedestal, noise, clocks | the first track-and-hold, its follower and C2 with their neighbours |
-| loop, vhold, startup, comparator, dac, trim_logic | the other blocks |
-| model | the error-and-noise model from block benches at the corner, and at tt a transistor beat to compare |
+| loop | the output amplifier's loop at trim codes 0, 128 and 255, and the DAC reference loop |
+| jitter | the sampling edge's jitter from .noise of the phi1e chain, and its noise at out |
+| vhold, startup, comparator, dac, trim_logic | the other blocks |
+| model | the error-and-noise model from block benches at the corner, and at tt the transistor chain held at one code and one code either side |
+| model_alone | the model without the transistor beats, for its row at every corner |
 | logic | the trim logic's testbench and reset test in Icarus (no corners) |
 | flow | the trim logic through the stock OpenROAD flow, timed at slow and fast (no corners) |
-| hold_chain, vhold_ripple | the sampler chain alone, and vhold's ripple; they hold no row |
+| hold_chain, vhold_ripple | the sampler chain alone, and vhold's ripple; they hold no row, so the sign-off does not run them |
 
 The records too long for CI are make targets, each writing its table under build/records and
 copying it to doc/records: `make node-table`, `make mismatch`, `make crossings`,
@@ -67,7 +97,8 @@ plots under doc/plots from a sign-off run's folders and the model records.
 ## Open items
 
 `signoff/pending` holds every figure not met and every part of the specification not built yet,
-and CI prints it. Not met: the slow-corner switch resistance row (19.5 ohm at ss_hot against
-15 ohm, `track_bandwidth.sp`, core extracted, with its three attempts), the plan's noise budget
-(394 uV at ff_hot against 360 uV, `noise.sp`, core extracted, with four attempts) and the switch
-resistance at the crossing of slow devices with low passives (16.2 ohm, `make crossings`).
+and CI prints it. Not met, each with its recorded attempts: the slow-corner switch resistance
+row ({rsw_worst}, `track_bandwidth.sp`), the plan's noise budget ({noise_worst} against
+360 uV, `noise.sp`), the switch resistance at the crossing of slow devices with low passives
+(16.2 ohm, `make crossings`) and CI's budget of 100 CPU-minutes. Not built yet: the drawn output
+path (output_core and its configuration) and the fully differential mode.

@@ -321,3 +321,45 @@ error 0.117 mV, code 165). ngspice's device bypass cut the CPU time by 43 % but 
 before trim to 91.29 mV and the code to 164. Releasing the reset 0.2 us earlier cut it by 32 % but
 read the offset 0.57 mV higher, because vhold is still settling towards its clocked level at
 0.2 us. Neither is used.
+
+## SFDR moved by one code
+The transistor chain held at codes 162 to 165 read 52.66, 52.48, 52.44 and 51.68 dB at tt with
+the beat's 0.1 ns step, which looked like 1.4 dB for one 2.5 mV step of the output level. The DAC
+code has no path back to y, yet y's H4 and H5 rose from -77 and -76 dB to -65 and -64 dB at
+code 165. Holding trim_clk low, so that the comparator never strobes, left the spurs in place
+(51.1 dB), which rules out kickback. At a 50 ps step codes 164 and 165 both read 52.7 dB and y's
+H4 and H5 fall back to -75 and -76 dB, so the spurs are the transient's numerical error. The
+held-code beat of the model bench now runs at 50 ps. The beat bench stays at 0.1 ns, where its
+figure reads up to about 1.4 dB low at tt and 0.8 dB low at ss_cold (`make step-check`); its rows
+are judged on the lower figure.
+
+## Model step deck stopped at its end
+The first amplifier step deck ended every transient with "Timestep too small" at its stop time,
+while its measures still read, so a broken run would have passed. It now stops 0.5 ns after the
+read with a 50 ps maximum step, and the model bench fails any run whose log reports an aborted
+transient.
+
+## Model lag fit odd in the step
+The amplifier's read lag was first fitted with terms in the hold level and the step up to the
+square. Slewing makes the lag odd in the step, and the fit left ±100 uV of residue. A cubic term
+in the step removes it (under 11 uV left).
+
+## Model noise path multiplied hold noise by 1.5
+The first long records read a lone noise sample as if it were a steady staircase through the
+amplifier, which overstated the hold terms by half at the ss corners. Each sample now reaches out
+through the amplifier's pulse response, checked against a time-stepped one-pole in pytest.
+
+## Drawn core shorts and spacing
+Drawing the core as one cell met five layout faults. One met4 sheet over the capacitor array
+touched each unit's bottom-plate strip and shorted x to y in LVS, so the columns now have their
+own met4 straps joined through the row gap. The shield's via landed under a dummy MIM (capm.8,
+capm.11, capm.2b_a), so the shield ties to vss at its west end, 2 um clear of the array. A
+1.1 um y band passed 0.11 um from the east dummies' met4 strips (met4.2, met4.5), so y stays
+0.6 um wide across them. A via into the dummy ring under a dummy MIM failed capm.8 and moved to
+the ring's strip side. A clock riser with a single bar drew no via, which left phi2_b open; risers
+now always draw their vias.
+
+## SFDR margin lost to a wide x strap
+The first repaired core ran a 2 um x strap under the whole array and a 1.2 um a track, which added
+13 fF on x and 11 fF on a. The beat at ss_cold fell to 45.27 dB, 0.27 dB above the sfdr_margin
+row. A 1.2 um strap that ends at the first active column and a 0.8 um a track give 46.41 dB.
