@@ -25,15 +25,15 @@ centred on the trim target.
 | first track-and-hold | transmission-gate mux (signal or vcal), M1 nfet_01v8_lvt 128 um, M2 bottom-plate switch on phi1e, M3 to vhold on phi2, C1 of eight 53 fF MIM units (0.42 pF) |
 | follower | pfet_01v8_lvt source follower in its own n-well, 160 uA from a common-centroid current source |
 | second track-and-hold | lvt transmission gate on phi2e with half-size dummies, C2 of six MIM units (0.32 pF) |
-| output amplifier | two-stage Miller amplifier in unity gain through a 5 kohm res_high_po feedback resistor |
+| output amplifier | two-stage Miller amplifier in unity gain through a 5 kohm res_high_po feedback resistor, output stage sinking 160 uA so that it keeps 96 uA when the DAC returns its full current through Rf |
 | trim DAC | 8-bit binary current DAC into the amplifier's inverting input, ±300 mV at the output |
-| clock generator | non-overlapping phases with an uneven split, early phi1e, RC-delayed phi2e |
+| clock generator | non-overlapping phases with an uneven split, early phi1e, RC-delayed phi2e, built from the project's own inverter, NAND and NOR gates with the standard cells' finger sizes |
 | comparator | preamplified latch, strobed by trim_clk |
 | bias reference | constant-gm reference with start-up, vhold amplifier with a follower replica |
 | trim logic | 8-step successive-approximation search (SystemVerilog) |
 
-The first track-and-hold and the follower are drawn (Magic, the kit's device generators); the
-other blocks are schematics.
+The first track-and-hold and the follower are drawn as one cell, sampler_core (Magic, the kit's
+device generators); the other blocks are schematics.
 
 ## Clock phases
 
@@ -83,8 +83,11 @@ and phi2e and its complement close within 37 ps of each other at every corner.
 | rst_n | released at least 0.5 us after the supply has settled |
 
 The clock jitter line is the figure that the model assumes for the clock you supply. The on-chip
-clock path adds its own jitter, which is not estimated, because ngspice's devices make no noise in
-a transient.
+clock path adds its own jitter. ngspice's devices make no noise in a transient, so `clock_jitter.sp`
+bounds it from .noise of the clock input buffer and the phi1e gate, each held at its switching
+point with its full dc gain, turned into time through the slope of its edge: {jitter_range} rms
+at the sampling edge over the corners (bench jitter, extracted core as the load). It is an upper
+bound, mostly the buffer's flicker noise counted from 1 kHz.
 
 ## Equivalent time
 
@@ -157,7 +160,14 @@ clone, gave the figures below for every row that it holds at the corners it runs
 | power: supply power while sampling | at most 2.2 mW at tt | 1.70 mW | | extracted | beat |
 
 The noise figures are estimates: ngspice has no periodic noise analysis, so the bench adds the
-.noise of the output path in hold to kT/C of both hold capacitors.
+.noise of the output path in hold to kT/C of both hold capacitors. The row leaves out jitter. The
+table below adds, as powers, the on-chip clock path's jitter at its bound (bench jitter) and then
+2 ps rms of jitter on the clock you supply, which the 0.4 Vpp 99 MHz tone turns into 145 uV at
+out. Size your clock's jitter from the last column.
+
+{noise_jitter_table}
+
+The amplifier line, taken apart by source in `noise.sp` at ff_hot: {amp_terms}.
 
 ![beat record and spectrum at ss_cold](plots/beat_spectrum.png)
 
@@ -171,41 +181,38 @@ across C1 at the five input levels at tt.
 
 | row | limit | typical | worst | source | run |
 |---|---|---|---|---|---|
-| model_agreement: model SFDR against the transistor chain, same tone | at most 3 dB at tt | 0.02 dB (model 52.50 dB, chain at the model's code 52.48 dB) | | model and extracted | model |
-| model_sfdr: model beat SFDR | at least 42 dB | 52.5 dB | 43.3 dB (ff_hot) | model | model, `make model-table` |
+| model_agreement: model SFDR against the transistor chain, both held at one code | at most 3 dB at tt | {agree_row} | | model and extracted | model |
+| model_sfdr: model beat SFDR | at least 42 dB | {msfdr_tt} | {msfdr_worst} | model | model_alone |
 
 The model (`rodscope/model.py`) rebuilds the beat from block benches at the same corner: the
 held levels of the first track-and-hold, the follower and C2 over nine DC inputs, the tracking
 bandwidth at five levels, C2's time constant and window from the clock bench, the amplifier's
-DC transfer and closed-loop bandwidth at the trimmed code, and C1 and C2 from the kit's MIM
-model. It samples the tone once a period through those curves, so it reproduces the inversion and
-the time reversal, and it prints each term of the SFDR budget with every other term made straight.
-Level terms add linearly, rate terms add linearly, and the two groups add as powers.
+static transfer at the code, its read after a step of hold (`amplifier_step.sp`, steps of up to
+15 mV across the hold range), and C1 and C2 from the kit's MIM model. No parameter comes from a
+beat. Each period runs as the circuit does. In the phi2e window hold settles towards ybuf and
+carries no gate charge; when the window closes, C2's gate charge lands on hold, and the amplifier
+reads hold through its static transfer and its step lag. The model samples the tone once a
+period, so it reproduces the inversion and the time reversal, and it prints each term of the SFDR
+budget with every other term made straight. Level terms add linearly, rate terms add linearly,
+and the two groups add as powers.
 
-| corner | model SFDR | transistor SFDR (extracted) | largest model term |
-|---|---|---|---|
-| tt | 52.5 dB | 51.3 dB | C2's gate charge, -60.0 dB |
-| ss_cold | 49.6 dB | 45.8 dB | amplifier settling, -52.3 dB |
-| ss_hot | 45.0 dB | 47.7 dB | amplifier, -51.8 dB, and C2's gate charge, -51.0 dB |
-| ff_hot | 43.3 dB | 50.1 dB | C2's gate charge, -44.3 dB |
+At typical, where the specification compares them, the model bench holds the model and the
+transistor chain at one code, the model's own trim result, and runs both at that code and one
+code either side (`benches/beat_coded.sp`, the top level with the search's cell replaced by
+inverters that hold the code, at a 50 ps step). At 0.1 ns the transistor figure moved by up to
+0.8 dB from one code to the next through the transient's own error (Design failures, "SFDR moved
+by one code"); at 50 ps it moves by less than 0.05 dB.
 
-At typical, where the specification compares them, the model bench also runs the transistor
-chain with the trim code held at the model's own result (`benches/beat_coded.sp`, the top level
-with the search's cell replaced by inverters that hold the code), which needs no search and so
-takes less than half of the beat bench's time. The model's trim ends at code 163 and the transistor
-search at 164, and one code moves the transistor SFDR at tt by 1.4 dB (52.5 dB at 163, 51.1 dB
-at 164, both with the code held). Against the beat bench's own 51.3 dB, the model is within
-1.2 dB at typical and within 6.8 dB at the other corners. At ff_hot it reads C2's gate charge in full, while
-the amplifier also sees hold during the window, when C2 follows ybuf and carries no gate charge.
-At ss_cold the output amplifier loses more than its two model terms explain. Every term and sum
-at every corner is in doc/records/model_table.md (`make model-table`).
+{agree_table}
+
+{model_table_text}
 
 The long records come from the model (`make model-records`, doc/records/model_records.md). Over
-16 beat periods with kT/C of C1 and C2 and 2 ps rms of clock jitter drawn for every sample, the
-SFDR stays within 0.1 dB of the noiseless record and the noise of the read samples is 99 to
-172 uV rms (SNR 56.6 to 61.4 dB). Over 1000 model trims at tt, with the comparator's offset
-(1.11 mV sigma) and the DAC's unit spread (8.2 %) taken from their own 20-sample mismatch runs,
-the worst output error is 6.4 mV and none exceeds the specification's 10 mV.
+16 beat periods, each sample carries the noise bench's terms (plate, vhold loop, follower, gate
+and amplifier) at the same corner as sampled noise, read through the amplifier's pulse response,
+with kT/C and 2 ps rms of clock jitter. {records_text} Over 1000 model trims at tt, with the
+comparator's offset and the DAC's unit spread taken from their own 20-sample mismatch runs, the
+worst output error is {trim_model_worst} and none exceeds the specification's 10 mV.
 
 ![model trim histogram](plots/trim_histogram.png)
 
@@ -215,7 +222,7 @@ the worst output error is 6.4 mV and none exceeds the specification's 10 mV.
 |---|---|---|---|---|---|
 | trim: output from vtarget after trim, 20 mismatch samples | at most 10 mV at tt | 4.56 mV worst of 20 | 4.86 mV (ss_cold), 3.40 mV (ff_hot) | extracted | trim, `make mismatch` |
 | trim_target: the same in the beat run, vcal still selected | at most 10 mV | 0.90 mV | 1.38 mV (ss_hot) | extracted | beat |
-| phase_margin: output amplifier into 2 pF | at least 55 degrees | 74.5 | 69.1 (ff_hot) | schematic | loop |
+| phase_margin: output amplifier into 2 pF, worst of codes 0, 128 and 255 | at least 55 degrees | {pm_tt} | {pm_worst} | schematic | loop |
 | dac_phase_margin: DAC reference loop | at least 55 degrees | 81.6 | 78.4 (ss_cold) | schematic | loop |
 | amplifier_window_low: lowest input the amplifier follows | at most 0.85 V | 0.592 V | 0.647 V (ff_hot) | schematic | loop |
 | amplifier_window_high: highest input the amplifier follows | at least 1.25 V | 1.380 V | 1.380 V (tt) | schematic | loop |
@@ -226,6 +233,17 @@ the worst output error is 6.4 mV and none exceeds the specification's 10 mV.
 | vhold_phase_margin | at least 55 degrees | 84.9 | 83.1 (ff_hot) | schematic | vhold |
 | startup: reference current 5 us after a 10 us supply ramp | at least 1 uA | 9.91 uA | 6.44 uA (ss_cold) | schematic | startup |
 | vhold_settling: within 1 mV after a 100 ns supply step | at most 500 ns | 256 ns | 297 ns (ss_cold) | schematic | startup |
+
+The DAC's net current flows through Rf into out, so the output stage's current follows the code:
+224 uA at code 0, 160 uA at code 128 and 96 uA at code 255. `loop_gain.sp` breaks the loop at
+the inverting input with the comparator cell on out and gives, in degrees:
+
+{pm_table}
+
+The output stage sinks 160 uA through a degenerated mirror, 40 uA more than before the margin was
+judged at the end codes, which costs 72 uW at tt. Its degeneration cut the sink's noise at out
+from 146 to 79 uV at ff_hot. The closed loop at code 128 is {closed_range}, and a 64-code trial
+step settles well inside the 100 ns between strobes (the row trim_target at every corner).
 
 ### Clocks
 
