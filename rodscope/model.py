@@ -24,7 +24,7 @@ PULSE_PERIODS = 20
 PARAMETERS = {
     "corner": str, "temperature_c": float,
     "levels_v": list, "plate_v": list, "vhold_v": list, "ybuf_v": list, "hold_v": list,
-    "track_levels_v": list, "track_bandwidth_hz": list, "track_time_s": float,
+    "track_levels_v": list, "track_bandwidth_hz": list, "track_time_s": float, "input_open_s": float,
     "settle_levels_v": list, "settle_tau_s": list, "window_s": float,
     "amplifier_hold_v": list, "amplifier_out_v": list, "code": int, "untrimmed_offset_v": float, "lsb_v": float,
     "step_hold_v": list, "step_size_v": list, "step_out_v": list, "step_to_read_s": float,
@@ -84,7 +84,7 @@ def load_parameters(path):
             raise ParameterError(f"{path}: {first} and {second} differ in length")
     if len(parameters["step_hold_v"]) < 9:
         raise ParameterError(f"{path}: the step table needs at least nine readings")
-    for name in ("track_time_s", "window_s", "c1_f", "c2_f", "step_to_read_s"):
+    for name in ("track_time_s", "input_open_s", "window_s", "c1_f", "c2_f", "step_to_read_s"):
         if parameters[name] <= 0:
             raise ParameterError(f"{path}: parameter {name} must be positive")
     return parameters
@@ -173,6 +173,7 @@ class Chain:
             track_tau = np.full_like(track_tau, track_tau.mean())
         self.track_tau = Curve(track_levels, track_tau, degree=2)
         self.track_time = p["track_time_s"]
+        self.input_open = p["input_open_s"]
 
         # follower, and C2's level once its window has closed
         self.follower = Curve(plate, np.asarray(p["ybuf_v"]), straight="follower" in straight)
@@ -275,13 +276,23 @@ class Chain:
         response[1:] = (1 - math.exp(-(period - window) / tau)) * math.exp(-delay / tau) * decay ** np.arange(count - 1)
         return static * response
 
+    def plate(self, source, instants):
+        """Plate y of each period: y = pedestal(x) + sharing vhold(x_open).
+
+        C1's charge is frozen with x when phi1e falls, but x keeps tracking
+        until phi1 opens the input switch, and vhold takes its charge from
+        that later level x_open once phi2 closes. In the beat the two differ
+        by the tone's slope times the gap, which the static curves of the
+        pedestal bench cannot show.
+        """
+        x = self.track(source, instants)
+        opened = self.track(source, np.asarray(instants, dtype=float) + self.input_open)
+        return self.pedestal(x) + self.sharing * self.vhold(opened)
+
     def sample(self, source, instants):
         """Output once a clock period for the given source, each stage in turn."""
-        x = self.track(source, instants)
-
         # first track-and-hold and its follower
-        plate = self.pedestal(x) + self.sharing * self.vhold(x)
-        ybuf = self.follower(plate)
+        ybuf = self.follower(self.plate(source, instants))
 
         # second track-and-hold, then the amplifier
         window, hold = self.hold_periods(ybuf)

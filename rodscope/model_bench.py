@@ -120,8 +120,9 @@ def first_stage(text):
 
 
 def clocks(text):
-    """Track time, phi2e window and the time constant into C2 against the gate level."""
+    """Track time, input switch opening, phi2e window and the time constant into C2 against the gate level."""
     found = {"track_time_s": figure(text, "phi1_high_ns", "clocks") * 1e-9,
+             "input_open_s": figure(text, "early_ps", "clocks") * 1e-12,
              "window_s": figure(text, "phi2e_high_ns", "clocks") * 1e-9}
 
     # the beat reads out at a fixed phase, some time after phi2e opens the window

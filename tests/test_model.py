@@ -29,6 +29,7 @@ def ideal_parameters(**changes):
         "levels_v": levels.tolist(), "plate_v": (plate + 0.8).tolist(), "vhold_v": [0.8] * 9,
         "ybuf_v": (plate + 0.8 + 0.6).tolist(), "hold_v": (plate + 0.8 + 0.6).tolist(),
         "track_levels_v": [0.15, 0.25, 0.35, 0.45, 0.55], "track_bandwidth_hz": [1e12] * 5, "track_time_s": 3e-9,
+        "input_open_s": 0.4e-9,
         "settle_levels_v": [0.9, 1.0, 1.1, 1.2, 1.3], "settle_tau_s": [1e-12] * 5, "window_s": 4e-9,
         "amplifier_hold_v": np.linspace(0.8, 1.6, 81).tolist(), "amplifier_out_v": np.linspace(0.8, 1.6, 81).tolist(),
         "code": 128, "untrimmed_offset_v": 0.1, "lsb_v": 2.4e-3, **step_table(), "step_to_read_s": 7e-9,
@@ -73,6 +74,24 @@ def test_sawtooth_beat_is_inverted_and_reversed():
 def test_equivalent_time_runs_backwards():
     assert model.equivalent_time()[1] == pytest.approx(-0.01 / model.TONE_HZ)
     assert model.equivalent_time()[20] == pytest.approx(-0.2 / model.TONE_HZ)
+
+
+# vhold's charge from x when the input switch opens
+@pytest.mark.parametrize("opening", [0.1e-9, 0.4e-9])
+def test_vhold_follows_the_level_when_the_input_switch_opens(opening):
+    print(f"sampling the tone with vhold sloped and the input switch opening {opening * 1e12:.0f} ps late")
+    levels = np.linspace(0.15, 0.55, 9)
+    vhold = 0.8 + 0.1 * (levels - CENTRE)
+    chain = model.Chain(ideal_parameters(plate_v=(GAIN * (vhold - levels)).tolist(), vhold_v=vhold.tolist(),
+                                         input_open_s=opening))
+    assert chain.sharing == pytest.approx(GAIN)
+    # fast tracking ends half a track step behind the source
+    moments = model.instants() - 0.5 * chain.track_time / model.TRACK_STEPS
+    expected = -GAIN * model.tone(moments) + GAIN * (0.8 + 0.1 * (model.tone(moments + opening) - CENTRE))
+    plate = chain.plate(model.tone, model.instants())
+    assert np.allclose(plate, expected, atol=2e-6)
+    assert not np.allclose(plate, expected - GAIN * 0.1 * (model.tone(moments + opening) - model.tone(moments)),
+                           atol=1e-4)
 
 
 # pedestal curvature
