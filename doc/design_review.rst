@@ -599,7 +599,7 @@ that cover them are below. Figures name their bench and corner; extracted means 
        to nearby vss pins.
      - ``make resistance-records`` (doc/records/resistance.md): the loop's wiring falls to 38 ohm,
        the worst bandwidth with resistance is 487.7 MHz (ss_hot, from 434.5) and the beat at
-       ss_cold 47.70 dB.
+       ss_cold 49.42 dB (47.3 dB before the repair).
    * - G7
      - The follower cell had no substrate tap, so its extraction held an untied substrate node.
      - extracted rows assumed an ideal substrate

@@ -363,3 +363,15 @@ now always draw their vias.
 The first repaired core ran a 2 um x strap under the whole array and a 1.2 um a track, which added
 13 fF on x and 11 fF on a. The beat at ss_cold fell to 45.27 dB, 0.27 dB above the sfdr_margin
 row. A 1.2 um strap that ends at the first active column and a 0.8 um a track give 46.41 dB.
+
+## Model 2.3 dB above the transistors after the circuit repairs
+Once the amplifier, the gates and the drawn core changed, the model read 54.66 dB at tt against
+52.39 dB for the chain held at code 164 (model bench, core extracted). Feeding the transistors'
+own y record through the model's later stages gave 51.8 dB, so the error lay before y, and a
+held-code beat with vhold on an ideal source read 55.1 dB, so it lay in vhold. The model read
+vhold's charge at the level frozen when phi1e falls, while x keeps tracking until phi1 opens the
+input switch, 370 ps later at tt, and vhold takes its charge from that later level. The model now
+takes vhold at the level where the input switch opens, with the delay from the clocks bench
+(early_ps): 53.92 dB at tt (1.53 dB above the chain) and 49.74 dB against 48.06 dB at ss_cold.
+The rest comes from a second harmonic of vhold in the beat, twice what its static curve gives,
+which a vhold bench driven period by period would need; it is not built.
