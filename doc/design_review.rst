@@ -556,8 +556,8 @@ that cover them are below. Figures name their bench and corner; extracted means 
      - A 160 uA sink, degenerated like its mirror, 32 drive units and a 3 kohm nulling resistor:
        the stage keeps 96 uA at code 255. The comparator load is the comparator cell itself.
      - ``loop_gain.sp`` at every corner prints the margin at codes 0, 128 and 255 and gives the
-       worst to the row ``phase_margin``: {pm_worst} worst, {pm_tt} at tt. The closed loop
-       at code 128 stays {closed_range}.
+       worst to the row ``phase_margin``: 65.8 degrees (ff_hot, code 255) worst, 72.1 degrees at tt. The closed loop
+       at code 128 stays 11.9 MHz (ss_hot) to 17.1 MHz (ff_hot).
    * - G2
      - The agreement row read the transistors at the model's own code, and one code moved the
        transistor SFDR by 1.4 dB.
@@ -566,7 +566,7 @@ that cover them are below. Figures name their bench and corner; extracted means 
        either side. The 1.4 dB was the transient's 0.1 ns step, not the circuit: with the code
        held, y carried H4 and H5 near -65 dB at code 165 and -76 dB at 164, and at 50 ps both
        codes agree within 0.05 dB. The held-code beat now runs at 50 ps.
-     - Bench ``model`` at tt (row ``model_agreement``): {agree_detail}. Design failures,
+     - Bench ``model`` at tt (row ``model_agreement``): model 53.92 dB against the chain held at code 164, 52.39 dB (1.53 dB); at 163, 53.93 and 52.40 dB; at 165, 53.90 and 52.38 dB. Design failures,
        "SFDR moved by one code".
    * - G3
      - The model put C2's gate charge on the amplifier for the whole period and read the
@@ -590,7 +590,7 @@ that cover them are below. Figures name their bench and corner; extracted means 
      - ``clock_jitter.sp`` bounds the sampling edge's jitter from .noise of the phi1e chain, stage
        by stage through each edge's slope. ``noise.sp`` prints the amplifier line by source, and
        the sink's term was cut by degeneration.
-     - Bench ``jitter`` at every corner: {jitter_summary}. Bench ``noise``: {noise_summary}.
+     - Bench ``jitter`` at every corner: 183 fs (ff_hot) to 445 fs (ss_hot) at the sampling edge, 13 to 32 uV at out, run with `signoff sim signoff/rodscope.toml jitter --corner tt,ss_cold,ss_hot,ff_hot`; no row reads it, so the sign-off does not run it. Bench ``noise``: 387.9 uV at ff_hot, the amplifier line 248.1 uV (input pair 119.7, DAC sources and their gate 139.9, second stage and nulling resistor 109.4, DAC sink 82.1, amplifier sink 78.8, Rf 48.5).
        The plan's 360 uV stays pending.
    * - G6
      - About 115 ohm of unextracted wiring in the sampling loop.
@@ -611,7 +611,7 @@ that cover them are below. Figures name their bench and corner; extracted means 
      - degrades trust in every extracted row
      - One drawn cell, sampler_core, with y short on met4 over its plate, ybuf at the edge
        towards C2, clock pins away from x and y, and a vss shield between the a and x tracks.
-     - The core configuration (DRC, LVS, bandwidth {bw_worst}) and every bench of the chain.
+     - The core configuration (DRC, LVS, bandwidth 506 MHz (ss_hot)) and every bench of the chain.
    * - G9
      - The README had lost its block diagram and results table.
      - usability

@@ -25,22 +25,22 @@ Every row below is judged by `signoff run` on every landing. Typical is the tt f
 27 C); worst is the figure nearest the limit over tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 105 C) and ff_hot (1.98 V, 105 C). Extracted means the drawn core (the first track-and-hold with
 its follower) from its layout, capacitance only, and every other block as its schematic. The run
-is {RUN}.
+is the whole sign-off that `.ci/run` ran on a fresh clone with an empty HOME on 2026-12-25.
 
 | row | limit | typical | worst | source | bench |
 |---|---|---|---|---|---|
-| beat SFDR, 0.4 Vpp at 99 MHz | at least 42 dB (45 dB project margin) | {sfdr_tt} | {sfdr_worst} | extracted | beat |
-| beat gain | 0.8 to 1.05 | {gain_tt} | {gain_worst} | extracted | beat |
-| tracking bandwidth | at least 300 MHz | {bw_tt} | {bw_worst} | extracted | track |
-| trim error, 20 mismatch samples | at most 10 mV at tt | {trim_typ} | {trim_worst} | extracted | trim |
-| output noise estimate | at most 400 uV rms | {noise_tt} | {noise_worst} | extracted | noise |
-| output noise, the plan's budget | at most 360 uV rms | {noise_tt} | {noise_worst}, not met | extracted | noise |
-| phase margin, codes 0, 128 and 255 | at least 55 degrees | {pm_tt} | {pm_worst} | schematic | loop |
-| supply power while sampling | at most 2.2 mW at tt | {power_tt} | {power_worst} | extracted | beat |
-| model SFDR against the transistors | at most 3 dB at tt | {agree_tt} | | model and extracted | model |
-| switch resistance change, slow corners | at most 15 ohm | | {rsw_worst}, not met | extracted | track |
+| beat SFDR, 0.4 Vpp at 99 MHz | at least 42 dB (45 dB project margin) | 52.2 dB | 46.2 dB (ss_cold) | extracted | beat |
+| beat gain | 0.8 to 1.05 | 0.812 | 0.809 (ff_hot) | extracted | beat |
+| tracking bandwidth | at least 300 MHz | 596 MHz | 506 MHz (ss_hot) | extracted | track |
+| trim error, 20 mismatch samples at tt | at most 10 mV | 3.19 mV in the worst sample, from offsets of 80 to 108 mV | | extracted | trim |
+| output noise estimate | at most 400 uV rms | 319 uV | 388 uV (ff_hot) | extracted | noise |
+| output noise, the plan's budget | at most 360 uV rms | 319 uV | 388 uV (ff_hot), not met | extracted | noise |
+| phase margin, codes 0, 128 and 255 | at least 55 degrees | 72.1 degrees | 65.8 degrees (ff_hot, code 255) | schematic | loop |
+| supply power while sampling | at most 2.2 mW at tt | 1.80 mW | 2.87 mW at ff_hot, where no row applies | extracted | beat |
+| model SFDR against the transistors | at most 3 dB at tt | 1.53 dB (model 53.9 dB, chain 52.4 dB, code 164) | | model and extracted | model |
+| switch resistance change, slow corners | at most 15 ohm | | 19.5 ohm (ss_hot), not met | extracted | track |
 
-The stretch rows, 50 dB of SFDR at tt and a pedestal spread within 1 mV, give {stretch}. The
+The stretch rows, 50 dB of SFDR at tt and a pedestal spread within 1 mV, give 52.2 dB and 0.19 mV, both met. The
 datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, operating conditions, clock
 phases, trim sequence and every row of the specification and of the project with its figure at
 each corner and the run that made it. The design's history is in doc/design_failures.md, and
@@ -67,7 +67,7 @@ under build/. `make` prints the beat figures and the rows they meet. `make test`
 the measurements, the model and the trim model, then `signoff run` on the drawn core's
 configuration (`signoff/rodscope_core.toml`) and on the whole chain (`signoff/rodscope.toml`).
 `.ci/run` runs it after installing what it needs and prints the CPU time of the whole run
-(user plus system) at its end, because a landing may run on two cores. {CI_TIME} Raw files are read with spicelib's
+(user plus system) at its end, because a landing may run on two cores. The last run on a fresh clone with an empty HOME took 1181 s on 8 cores and 117.6 CPU-minutes, over the budget of 100 that leaves room for the differential mode. The trim's 20 mismatch samples take about 43 CPU-minutes, the model at tt with its three transistor beats about 11, the model alone at every corner about 12 and as much again under its planted fault, and the four beats about 16 (one run of each bench at tt, timed alone). Raw files are read with spicelib's
 reader (`rodscope/measure.py`).
 
 Work on one bench at one corner with `signoff sim signoff/rodscope.toml BENCH --corner tt`.
@@ -98,7 +98,7 @@ plots under doc/plots from a sign-off run's folders and the model records.
 
 `signoff/pending` holds every figure not met and every part of the specification not built yet,
 and CI prints it. Not met, each with its recorded attempts: the slow-corner switch resistance
-row ({rsw_worst}, `track_bandwidth.sp`), the plan's noise budget ({noise_worst} against
+row (19.5 ohm (ss_hot), `track_bandwidth.sp`), the plan's noise budget (388 uV (ff_hot) against
 360 uV, `noise.sp`), the switch resistance at the crossing of slow devices with low passives
 (16.2 ohm, `make crossings`) and CI's budget of 100 CPU-minutes. Not built yet: the drawn output
 path (output_core and its configuration) and the fully differential mode.

@@ -46,13 +46,13 @@ falling edge. `clocks.sp` (schematic clock generator with the extracted core as 
 
 | corner | phi1 | phi2 | phi2 to phi2e | phi2e high | phi2e ahead of phi2 | phi1e ahead of phi1 | C2 time constant | window over it |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.24 ns | 5.99 ns | 1.18 ns | 4.64 ns | 154 ps | 350 ps | 0.64 ns | 7.3 |
-| ss_cold | 3.00 ns | 5.77 ns | 1.14 ns | 4.36 ns | 263 ps | 592 ps | 0.86 ns | 5.1 |
-| ss_hot | 2.72 ns | 6.11 ns | 1.43 ns | 4.45 ns | 207 ps | 498 ps | 0.83 ns | 5.4 |
-| ff_hot | 3.41 ns | 5.98 ns | 1.12 ns | 4.71 ns | 117 ps | 292 ps | 0.52 ns | 9.0 |
+| tt | 3.17 ns | 6.00 ns | 1.19 ns | 4.63 ns | 164 ps | 370 ps | 0.64 ns | 7.2 |
+| ss_cold | 2.88 ns | 5.77 ns | 1.13 ns | 4.35 ns | 281 ps | 631 ps | 0.86 ns | 5.1 |
+| ss_hot | 2.60 ns | 6.13 ns | 1.43 ns | 4.43 ns | 226 ps | 531 ps | 0.83 ns | 5.4 |
+| ff_hot | 3.36 ns | 5.99 ns | 1.12 ns | 4.70 ns | 124 ps | 305 ps | 0.52 ns | 9.0 |
 
-The gaps between phi1 and phi2 are 0.20 ns at ff_hot and 0.43 ns at ss_cold at half the supply,
-and phi2e and its complement close within 37 ps of each other at every corner.
+The gaps between phi1 and phi2 are 0.22 ns at ff_hot and 0.49 ns at ss_cold at half the supply,
+and phi2e and its complement close within 41 ps of each other at every corner.
 
 ## Ports
 
@@ -85,7 +85,7 @@ and phi2e and its complement close within 37 ps of each other at every corner.
 The clock jitter line is the figure that the model assumes for the clock you supply. The on-chip
 clock path adds its own jitter. ngspice's devices make no noise in a transient, so `clock_jitter.sp`
 bounds it from .noise of the clock input buffer and the phi1e gate, each held at its switching
-point with its full dc gain, turned into time through the slope of its edge: {jitter_range} rms
+point with its full dc gain, turned into time through the slope of its edge: 183 fs (ff_hot) to 445 fs (ss_hot) rms
 at the sampling edge over the corners (bench jitter, extracted core as the load). It is an upper
 bound, mostly the buffer's flicker noise counted from 1 kHz.
 
@@ -97,7 +97,7 @@ input at the equivalent time -k x 101 ps, and the output is
 
     out(k) = 0.9 V - G (vin(-k x 101 ps) - vcal)
 
-where G is the beat gain (0.813 to 0.822 over the corners, `beat.sp`, core extracted). One hundred samples, 1 us, cover one input period. Your
+where G is the beat gain (0.809 to 0.816 over the corners, `beat.sp`, core extracted). One hundred samples, 1 us, cover one input period. Your
 ADC must read the record in reverse order, and invert it, to see the input's shape. The model
 reproduces this with a sawtooth (`tests/test_model.py`).
 
@@ -105,10 +105,10 @@ reproduces this with a sawtooth (`tests/test_model.py`).
 
 | step | time | what happens |
 |---|---|---|
-| power-up | 0 to 0.5 us | bias and vhold settle (within 1 mV after a supply step in 256 ns at tt and 297 ns at ss_cold, `startup.sp`, schematic) |
+| power-up | 0 to 0.5 us | bias and vhold settle (within 1 mV after a supply step in 255 ns at tt and 297 ns at ss_cold, `startup.sp`, core extracted) |
 | reset | rst_n low | code 128, vcal selected, done low |
 | start | rst_n rises | the search waits one trim_clk falling edge |
-| search | 8 trim_clk periods | each falling edge strobes the comparator; 5.2 to 8.2 ns later (`trim_logic.sp` at the corners and crossings, schematic) the search keeps or clears the bit under trial and tries the next |
+| search | 8 trim_clk periods | each falling edge strobes the comparator; 5.1 to 8.1 ns later (`trim_logic.sp` at the corners, schematic) the search keeps or clears the bit under trial and tries the next |
 | hold | 1 period | the last code settles |
 | done | after about 1 us | the signal is selected and done rises |
 
@@ -116,7 +116,7 @@ The comparator asks whether `out` is above `vtarget`. The search keeps the trial
 because a higher code pulls the output down by one step of about 2.5 mV (2.48 mV at tt in the
 model bench's DAC decks, schematic), and the DAC covers at least 300 mV each way from code 128
 (`dac_range.sp`, schematic). Each code therefore has almost a whole 100 ns period to settle
-before the next strobe. While vcal is selected, x settles to the vcal pin within 0.05 mV in the
+before the next strobe. While vcal is selected, x settles to the vcal pin within 0.13 mV in the
 track phase (`clocks.sp`, core extracted), so the trim sees the same sampler that the signal does. The trim removes offsets of
 up to about ±300 mV, and an offset beyond that ends the search at code 0 or 255.
 
@@ -146,18 +146,40 @@ clone, gave the figures below for every row that it holds at the corners it runs
 
 | row | limit | typical | worst | source | run |
 |---|---|---|---|---|---|
-| sfdr: beat SFDR, 0.4 Vpp at 99 MHz | at least 42 dB | 51.3 dB | 45.8 dB (ss_cold) | extracted | beat, `make node-table` |
-| sfdr_margin: the same with 3 dB to spare | at least 45 dB | 51.3 dB | 45.8 dB (ss_cold) | extracted | beat, `make node-table` |
-| sfdr_stretch (stretch) | at least 50 dB at tt | 51.3 dB | | extracted | beat |
-| function_tt, function: beat gain | 0.8 to 1.05 | 0.817 | 0.813 (ff_hot) | extracted | beat, `make node-table` |
-| bandwidth: tracking into the buffer | at least 300 MHz | 603 MHz | 511 MHz (ss_hot) | extracted | track |
+| sfdr: beat SFDR, 0.4 Vpp at 99 MHz | at least 42 dB | 52.2 dB | 46.2 dB (ss_cold) | extracted | beat |
+| sfdr_margin: the same with 3 dB to spare | at least 45 dB | 52.2 dB | 46.2 dB (ss_cold) | extracted | beat |
+| sfdr_stretch (stretch) | at least 50 dB at tt | 52.2 dB | | extracted | beat |
+| function_tt, function: beat gain | 0.8 to 1.05 | 0.812 | 0.809 (ff_hot) | extracted | beat |
+| bandwidth: tracking into the buffer | at least 300 MHz | 596 MHz | 506 MHz (ss_hot) | extracted | track |
 | switch_resistance_change: M1 and mux over 0.15 to 0.55 V | at most 12 ohm at tt | 6.8 ohm | | extracted | track |
 | switch_resistance_change_ss: the same at the slow corners | at most 15 ohm | | 19.5 ohm (ss_hot), not met after three attempts | extracted | track |
 | pedestal_spread (stretch): first track-and-hold over the input range | at most 1 mV | 0.19 mV | 0.19 mV (tt) | extracted | pedestal |
-| plate_lowest: lowest y while it floats | at least -0.3 V | -0.194 V | -0.216 V (ff_hot) | extracted | pedestal |
-| noise: output noise estimate, .noise plus kT/C of C1 and C2 | at most 400 uV rms | 332 uV | 394 uV (ff_hot) | extracted | noise |
-| noise_budget: the same against the plan's budget | at most 360 uV rms | 332 uV | 394 uV (ff_hot), not met after four attempts | extracted | noise |
-| power: supply power while sampling | at most 2.2 mW at tt | 1.70 mW | | extracted | beat |
+| plate_lowest: lowest y while it floats | at least -0.3 V | -0.189 V | -0.209 V (ff_hot) | extracted | pedestal |
+| noise: output noise estimate, .noise plus kT/C of C1 and C2 | at most 400 uV rms | 319 uV | 388 uV (ff_hot) | extracted | noise |
+| noise_budget: the same against the plan's budget | at most 360 uV rms | 319 uV | 388 uV (ff_hot), not met after five attempts | extracted | noise |
+| power: supply power while sampling | at most 2.2 mW at tt | 1.80 mW | | extracted | beat |
+
+The power row holds at tt only, but you should size the supply for the worst corner. The beat
+bench gives 1.80 mW at tt, 1.15 mW at ss_cold, 1.51 mW at ss_hot and 2.87 mW at ff_hot, where the
+supply is 1.98 V and the clock generator alone draws 0.57 mW. Before the repairs of this release
+tt drew 1.70 mW; the output stage's 40 uA more added about 70 uW and the junction areas of the
+clock generator's gates about 30 uW.
+
+The node SFDR of the same runs shows where the chain loses linearity:
+
+| corner | y | ybuf | hold | out | code |
+|---|---|---|---|---|---|
+| tt | 58.0 dB | 57.9 dB | 52.9 dB | 52.2 dB | 164 |
+| ss_cold | 56.0 dB | 55.0 dB | 53.7 dB | 46.2 dB | 173 |
+| ss_hot | 59.4 dB | 59.7 dB | 49.0 dB | 48.1 dB | 159 |
+| ff_hot | 58.6 dB | 56.1 dB | 42.5 dB | 52.2 dB | 154 |
+
+At ss_cold the output amplifier takes 7.5 dB. Its static transfer at code 173 gives only -56 dB of
+second harmonic, mostly the DAC's and its sink's currents changing with the inverting input's
+level, so most of the loss there is in its settling. The beat bench runs at a 0.1 ns step, which
+reads the SFDR up to about 1.4 dB low (Design failures, "SFDR moved by one code"). With the drawn
+core's wire resistance extracted as well, the beat at ss_cold gives 49.4 dB
+(doc/records/resistance.md).
 
 The noise figures are estimates: ngspice has no periodic noise analysis, so the bench adds the
 .noise of the output path in hold to kT/C of both hold capacitors. The row leaves out jitter. The
@@ -165,9 +187,14 @@ table below adds, as powers, the on-chip clock path's jitter at its bound (bench
 2 ps rms of jitter on the clock you supply, which the 0.4 Vpp 99 MHz tone turns into 145 uV at
 out. Size your clock's jitter from the last column.
 
-{noise_jitter_table}
+| corner | row's estimate | with the clock path's jitter | with 2 ps more on your clock |
+|---|---|---|---|
+| tt | 318.6 uV | 319.3 uV | 350.5 uV |
+| ss_cold | 258.8 uV | 260.0 uV | 297.5 uV |
+| ss_hot | 342.6 uV | 344.1 uV | 373.2 uV |
+| ff_hot | 387.9 uV | 388.2 uV | 414.2 uV |
 
-The amplifier line, taken apart by source in `noise.sp` at ff_hot: {amp_terms}.
+The amplifier line, taken apart by source in `noise.sp` at ff_hot: input pair 119.7 uV, the DAC's switched sources with their gate 139.9 uV, the second stage and nulling resistor 109.4 uV, the DAC's sink with its reference 82.1 uV, the amplifier's sink with its mirror 78.8 uV, Rf 48.5 uV and 18.9 uV of the shared bias reference, 248.1 uV in all.
 
 ![beat record and spectrum at ss_cold](plots/beat_spectrum.png)
 
@@ -181,8 +208,8 @@ across C1 at the five input levels at tt.
 
 | row | limit | typical | worst | source | run |
 |---|---|---|---|---|---|
-| model_agreement: model SFDR against the transistor chain, both held at one code | at most 3 dB at tt | {agree_row} | | model and extracted | model |
-| model_sfdr: model beat SFDR | at least 42 dB | {msfdr_tt} | {msfdr_worst} | model | model_alone |
+| model_agreement: model SFDR against the transistor chain, both held at one code | at most 3 dB at tt | 1.53 dB (model 53.92 dB, chain 52.39 dB at code 164) | | model and extracted | model |
+| model_sfdr: model beat SFDR | at least 42 dB | 53.9 dB | 47.2 dB (ss_hot) | model | model_alone |
 
 The model (`rodscope/model.py`) rebuilds the beat from block benches at the same corner: the
 held levels of the first track-and-hold, the follower and C2 over nine DC inputs, the tracking
@@ -203,7 +230,15 @@ inverters that hold the code, at a 50 ps step). At 0.1 ns the transistor figure 
 0.8 dB from one code to the next through the transient's own error (Design failures, "SFDR moved
 by one code"); at 50 ps it moves by less than 0.05 dB.
 
-{agree_table}
+| code | model | transistor chain (50 ps) |
+|---|---|---|
+| 163 | 53.93 dB | 52.40 dB |
+| 164, the model's trim | 53.92 dB | 52.39 dB |
+| 165 | 53.90 dB | 52.38 dB |
+
+The model stays 1.5 dB above the chain, because vhold carries a second harmonic in the beat about
+twice what its static curve gives (Design failures, "Model 2.3 dB above the transistors after the
+circuit repairs").
 
 {model_table_text}
 
@@ -220,47 +255,52 @@ worst output error is {trim_model_worst} and none exceeds the specification's 10
 
 | row | limit | typical | worst | source | run |
 |---|---|---|---|---|---|
-| trim: output from vtarget after trim, 20 mismatch samples | at most 10 mV at tt | 4.56 mV worst of 20 | 4.86 mV (ss_cold), 3.40 mV (ff_hot) | extracted | trim, `make mismatch` |
-| trim_target: the same in the beat run, vcal still selected | at most 10 mV | 0.90 mV | 1.38 mV (ss_hot) | extracted | beat |
-| phase_margin: output amplifier into 2 pF, worst of codes 0, 128 and 255 | at least 55 degrees | {pm_tt} | {pm_worst} | schematic | loop |
+| trim: output from vtarget after trim, 20 mismatch samples | at most 10 mV at tt | 3.19 mV worst of 20, from offsets of 80 to 108 mV (codes 159 to 171) | | extracted | trim |
+| trim_target: the same in the beat run, vcal still selected | at most 10 mV | 1.16 mV | 1.89 mV (ss_cold) | extracted | beat |
+| phase_margin: output amplifier into 2 pF, worst of codes 0, 128 and 255 | at least 55 degrees | 72.1 degrees | 65.8 degrees (ff_hot, code 255) | schematic | loop |
 | dac_phase_margin: DAC reference loop | at least 55 degrees | 81.6 | 78.4 (ss_cold) | schematic | loop |
-| amplifier_window_low: lowest input the amplifier follows | at most 0.85 V | 0.592 V | 0.647 V (ff_hot) | schematic | loop |
-| amplifier_window_high: highest input the amplifier follows | at least 1.25 V | 1.380 V | 1.380 V (tt) | schematic | loop |
-| dac_range_up, dac_range_down: output step from code 128 to 0 and to 255 | at least 300 mV | 316.9, 314.0 mV | 315.8 (ss_hot), 312.1 mV (ff_hot) | schematic | dac |
-| comparator_offset: sigma over 20 mismatch samples | at most 1.5 mV | 1.11 mV | 1.20 mV (ff_hot) | schematic | comparator |
-| comparator_headroom: tail above its saturation voltage | at least 0 mV | | 72.8 mV (ss_cold) | schematic | comparator |
-| vhold_impedance: at 100 MHz with its decoupling | at most 500 ohm | 130 ohm | 150 ohm (ff_hot) | schematic | vhold |
-| vhold_phase_margin | at least 55 degrees | 84.9 | 83.1 (ff_hot) | schematic | vhold |
+| amplifier_window_low: lowest input the amplifier follows | at most 0.85 V | 0.601 V | 0.650 V (ff_hot) | schematic | loop |
+| amplifier_window_high: highest input the amplifier follows | at least 1.25 V | 1.376 V | 1.376 V (tt) | schematic | loop |
+| dac_range_up, dac_range_down: output step from code 128 to 0 and to 255 | at least 300 mV | 317.3, 314.7 mV | 316.2, 312.8 mV (ff_hot) | schematic | dac |
+| comparator_offset: sigma over 20 mismatch samples | at most 1.5 mV at tt | 1.11 mV | | schematic | comparator |
+| comparator_headroom: tail above its saturation voltage, 20 samples | at least 0 mV | | 91.1 mV (tt) | schematic | comparator |
+| vhold_impedance: at 100 MHz with its decoupling | at most 500 ohm | 130 ohm | 150 ohm (ff_hot) | extracted | vhold |
+| vhold_phase_margin | at least 55 degrees | 84.9 | 83.1 (ff_hot) | extracted | vhold |
 | startup: reference current 5 us after a 10 us supply ramp | at least 1 uA | 9.91 uA | 6.44 uA (ss_cold) | schematic | startup |
-| vhold_settling: within 1 mV after a 100 ns supply step | at most 500 ns | 256 ns | 297 ns (ss_cold) | schematic | startup |
+| vhold_settling: within 1 mV after a 100 ns supply step | at most 500 ns | 255 ns | 297 ns (ss_cold) | extracted | startup |
 
 The DAC's net current flows through Rf into out, so the output stage's current follows the code:
 224 uA at code 0, 160 uA at code 128 and 96 uA at code 255. `loop_gain.sp` breaks the loop at
 the inverting input with the comparator cell on out and gives, in degrees:
 
-{pm_table}
+| corner | code 0 | code 128 | code 255 | closed loop at code 128 |
+|---|---|---|---|---|
+| tt | 98.3 | 85.9 | 72.1 | 16.7 MHz |
+| ss_cold | 106.6 | 93.9 | 80.7 | 16.1 MHz |
+| ss_hot | 98.6 | 89.0 | 77.6 | 11.9 MHz |
+| ff_hot | 90.5 | 79.2 | 65.8 | 17.1 MHz |
 
 The output stage sinks 160 uA through a degenerated mirror, 40 uA more than before the margin was
 judged at the end codes, which costs 72 uW at tt. Its degeneration cut the sink's noise at out
-from 146 to 79 uV at ff_hot. The closed loop at code 128 is {closed_range}, and a 64-code trial
+from 146 to 79 uV at ff_hot. The closed loop at code 128 is 11.9 MHz (ss_hot) to 17.1 MHz (ff_hot), and a 64-code trial
 step settles well inside the 100 ns between strobes (the row trim_target at every corner).
 
 ### Clocks
 
 | row | limit | typical | worst | source | run |
 |---|---|---|---|---|---|
-| clock_phi1e_early: phi1e falls ahead of phi1 | at least 100 ps | 350 ps | 292 ps (ff_hot) | extracted | clocks |
-| clock_phi2e_delay: phi2e rises after phi2 | at least 1 ns | 1.18 ns | 1.12 ns (ff_hot) | extracted | clocks |
-| clock_phi2e_early: phi2e falls ahead of phi2 | at least 100 ps | 154 ps | 117 ps (ff_hot) | extracted | clocks |
-| clock_phi2e_high: C2's settling window | at least 4 ns | 4.64 ns | 4.36 ns (ss_cold) | extracted | clocks |
-| clock_settling_ratio: window over C2's time constant | at least 5 | 7.3 | 5.1 (ss_cold) | extracted | clocks |
-| clock_cal_settle: x against the vcal pin before phi1e falls | at most 0.5 mV | 0.003 mV | 0.048 mV (ss_hot) | extracted | clocks |
+| clock_phi1e_early: phi1e falls ahead of phi1 | at least 100 ps | 370 ps | 305 ps (ff_hot) | extracted | clocks |
+| clock_phi2e_delay: phi2e rises after phi2 | at least 1 ns | 1.19 ns | 1.12 ns (ff_hot) | extracted | clocks |
+| clock_phi2e_early: phi2e falls ahead of phi2 | at least 100 ps | 164 ps | 124 ps (ff_hot) | extracted | clocks |
+| clock_phi2e_high: C2's settling window | at least 4 ns | 4.63 ns | 4.35 ns (ss_cold) | extracted | clocks |
+| clock_settling_ratio: window over C2's time constant | at least 5 | 7.2 | 5.07 (ss_cold) | extracted | clocks |
+| clock_cal_settle: x against the vcal pin before phi1e falls | at most 0.5 mV | 0.002 mV | 0.125 mV (ss_hot) | extracted | clocks |
 
 ### Trim logic
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| trim_strobe_delay: search step after the comparator strobe | at least 2 ns | 6.1 ns at tt, 5.5 ns worst (ff_hot) | schematic (kit cells, Icarus) | trim_logic |
+| trim_strobe_delay: search step after the comparator strobe | at least 2 ns | 6.1 ns at tt, 5.1 ns worst (ff_hot) | schematic (project gates, Icarus) | trim_logic |
 | logic_bench: failed checks over 1037 cases from the model's comparator | 0 | 0 | Icarus | logic |
 | logic_reset: outputs unknown after reset | 0 | 0 | Icarus | logic |
 | logic_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 2.439 ns (slow) | OpenROAD, routed | flow |
@@ -282,8 +322,12 @@ The drawn core is one cell, sampler_core, holding the first track-and-hold and i
 with y and ybuf drawn between them. It passes its own configuration
 (`signoff run signoff/rodscope_core.toml`): no DRC errors in the kit's KLayout deck and Magic's
 rules, an LVS match in Netgen, and the tracking bandwidth row at 506 MHz worst (ss_hot,
-extracted). With the cell's wire resistance extracted as well, the worst bandwidth is 488 MHz
-(ss_hot) and the beat at ss_cold gives 47.7 dB (doc/records/resistance.md).
+extracted). The cell measures 173.4 by 30.6 um (5301 um2). Via arrays at every riser end, a
+1.2 um x strap and M2 placed against the capacitor array bring the sampling loop's wiring from
+about 115 to 38 ohm, and a ptap ring around the follower's wells ties the substrate, so the
+extraction holds no untied substrate node. With the cell's wire resistance extracted as well, the
+worst bandwidth is 488 MHz (ss_hot) and the beat at ss_cold gives 49.4 dB
+(doc/records/resistance.md, `make resistance-records`).
 
 The plots are drawn by `make plots` (`rodscope/plots.py`) from the run folders that the whole
 sign-off leaves under build/signoff/rodscope and from the model records; the core picture is
@@ -296,13 +340,13 @@ doc/records that names its command and what was simulated.
 
 | record | target | contents |
 |---|---|---|
-| node_table.md | `make node-table` | beat SFDR at y, ybuf, hold and out and the gain, every corner |
-| step_check.md | `make step-check` | the beat at ss_cold at 0.1 ns and 50 ps steps (45.81 and 46.59 dB) |
-| mismatch.md | `make mismatch` | the trim over 20 mismatch samples at ss_cold and ff_hot |
+| node_table.md | `make node-table` | beat SFDR at y, ybuf, hold and out and the gain, every corner, before this release's repairs (the node SFDR table above is from the sign-off run) |
+| step_check.md | `make step-check` | the beat at ss_cold at 0.1 ns and 50 ps steps (45.81 and 46.59 dB, before this release's repairs) |
+| mismatch.md | `make mismatch` | the trim over 20 mismatch samples at ss_cold and ff_hot, before this release's repairs |
 | crossings.md | `make crossings` | each block bench at ss_cold and the range crossings |
 | model_table.md | `make model-table` | the model's terms, sums, noise and code, every corner |
 | model_records.md | `make model-records` | the model's long spectra and 1000 trims |
 | resistance.md | `make resistance-records` | track at every corner and the beat at ss_cold with the core's wire resistance extracted |
 
-In the extracted beat the search ends at codes 153 to 173 with `done` high, and vhold ripples by
-30 to 37 mV peak to peak each period.
+In the extracted beat the search ends at codes 154 to 173 with `done` high, and vhold ripples by
+30 to 38 mV peak to peak each period.
