@@ -576,7 +576,7 @@ that cover them are below. Figures name their bench and corner; extracted means 
        phase (charge on hold). The amplifier's read comes from ``amplifier_step.sp``, which
        steps hold by up to 15 mV across the hold range at the trimmed code. pytest checks the
        split against a closed form.
-     - ``make model-table`` (doc/records/model_table.md): {model_table_summary}
+     - ``make model-table`` (doc/records/model_table.md): the model against the beat bench with its own search is +1.74 dB at tt, +3.54 dB at ss_cold, -0.86 dB at ss_hot and -2.14 dB at ff_hot (from +1.2, +3.8, -2.7 and -6.8 dB). The beat bench at 0.1 ns reads up to 1.4 dB low, and ss_cold and ff_hot stay outside the 2 dB goal, listed in ``signoff/pending``.
    * - G4
      - The long records held only kT/C and jitter, so the datasheet's SNR was too high.
      - overstated SNR

@@ -240,7 +240,20 @@ The model stays 1.5 dB above the chain, because vhold carries a second harmonic 
 twice what its static curve gives (Design failures, "Model 2.3 dB above the transistors after the
 circuit repairs").
 
-{model_table_text}
+At every corner `make model-table` holds the model at the code where the beat bench's own search
+ended and compares the two (doc/records/model_table.md):
+
+| corner | code | beat SFDR (0.1 ns) | model SFDR | model less beat | largest model terms |
+|---|---|---|---|---|---|
+| tt | 164 | 52.2 dB | 53.9 dB | +1.7 dB | amplifier settling -57.7 dB, C2's gate charge -58.4 dB |
+| ss_cold | 173 | 46.2 dB | 49.7 dB | +3.5 dB | amplifier settling -53.8 dB, amplifier -59.4 dB |
+| ss_hot | 159 | 48.1 dB | 47.2 dB | -0.9 dB | C2's gate charge -49.3 dB, amplifier -51.2 dB |
+| ff_hot | 154 | 52.2 dB | 50.0 dB | -2.1 dB | C2's gate charge -43.7 dB, amplifier settling -48.1 dB |
+
+The beat bench's 0.1 ns step reads its own figure slightly low (52.2 dB against 52.4 dB for the
+50 ps held-code beat at tt). At ss_cold the model still misses part of the output amplifier's loss
+(hold 53.7 dB, out 46.2 dB in the transistors), and at ff_hot it reads more of C2's gate charge
+at out than the transistors show (hold 42.5 dB, out 52.2 dB).
 
 The long records come from the model (`make model-records`, doc/records/model_records.md). Over
 16 beat periods, each sample carries the noise bench's terms (plate, vhold loop, follower, gate
