@@ -98,7 +98,8 @@ plots under doc/plots from a sign-off run's folders and the model records.
 
 `signoff/pending` holds every figure not met and every part of the specification not built yet,
 and CI prints it. Not met, each with its recorded attempts: the slow-corner switch resistance
-row (19.5 ohm (ss_hot), `track_bandwidth.sp`), the plan's noise budget (388 uV (ff_hot) against
+row (19.5 ohm at ss_hot, `track_bandwidth.sp`), the plan's noise budget (388 uV at ff_hot against
 360 uV, `noise.sp`), the switch resistance at the crossing of slow devices with low passives
-(16.2 ohm, `make crossings`) and CI's budget of 100 CPU-minutes. Not built yet: the drawn output
-path (output_core and its configuration) and the fully differential mode.
+(16.2 ohm, `make crossings`), CI's budget of 100 CPU-minutes (117.6 in the last run) and the
+model's goal of 2 dB against the beat at every corner (+3.5 dB at ss_cold, `make model-table`).
+Not built yet: the drawn output path (output_core and its configuration) and the fully differential mode.
