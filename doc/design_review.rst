@@ -582,8 +582,8 @@ that cover them are below. Figures name their bench and corner; extracted means 
      - overstated SNR
      - The records draw the noise bench's terms (plate, vhold loop, follower, gate, amplifier) as
        sampled noise at the same corner, each read through the amplifier's pulse response.
-     - ``make model-records`` (doc/records/model_records.md): 249 to 289 uV at out and an SNR of
-       52.0 to 53.6 dB, model, before the amplifier repair.
+     - ``make model-records`` (doc/records/model_records.md): 192 to 289 uV at out and an SNR of
+       51.9 to 55.7 dB, model, after the repairs.
    * - G5
      - The noise row had 6 uV of room with the clock path's jitter left out.
      - endangers noise

@@ -258,9 +258,9 @@ at out than the transistors show (hold 42.5 dB, out 52.2 dB).
 The long records come from the model (`make model-records`, doc/records/model_records.md). Over
 16 beat periods, each sample carries the noise bench's terms (plate, vhold loop, follower, gate
 and amplifier) at the same corner as sampled noise, read through the amplifier's pulse response,
-with kT/C and 2 ps rms of clock jitter. {records_text} Over 1000 model trims at tt, with the
+with kT/C and 2 ps rms of clock jitter. The read samples carry 192 to 289 uV rms at out (SNR 51.9 dB at ff_hot to 55.7 dB at ss_cold), and the SFDR of the noisy 16-period record stays within 0.2 dB of the model's noiseless figure. Over 1000 model trims at tt, with the
 comparator's offset and the DAC's unit spread taken from their own 20-sample mismatch runs, the
-worst output error is {trim_model_worst} and none exceeds the specification's 10 mV.
+worst output error is 8.0 mV (mean 1.5 mV, comparator sigma 1.11 mV, DAC unit spread 8.8 %) and none exceeds the specification's 10 mV.
 
 ![model trim histogram](plots/trim_histogram.png)
 

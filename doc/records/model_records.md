@@ -12,20 +12,20 @@ the bench's amplifier term at out. The model is held at the beat's code.
 ```
 corner = tt
 code = 164
-noise_bench_plate_uv = 73.0253
-noise_bench_hold_vhold_uv = 167.776
-noise_bench_hold_follower_uv = 135.165
-noise_bench_hold_gate_uv = 70.4519
-noise_bench_amplifier_uv = 230.971
+noise_bench_plate_uv = 72.6669
+noise_bench_hold_vhold_uv = 167.358
+noise_bench_hold_follower_uv = 134.995
+noise_bench_hold_gate_uv = 70.5283
+noise_bench_amplifier_uv = 212.125
 noise_bench_ktc2_uv = 99.633
-noise_bench_estimate_uv = 331.756
-hold_sampled_uv = 238.148
-hold_at_out_uv = 77.9037
-jitter_at_out_uv = 47.3882
-expected_noise_uv = 248.319
-sfdr_db = 52.8723
-snr_db = 53.3381
-noise_uv = 248.828
+noise_bench_estimate_uv = 318.566
+hold_sampled_uv = 237.67
+hold_at_out_uv = 85.217
+jitter_at_out_uv = 51.7637
+expected_noise_uv = 234.39
+sfdr_db = 54.0712
+snr_db = 53.8325
+noise_uv = 234.305
 ```
 
 ### ss_cold
@@ -33,62 +33,62 @@ noise_uv = 248.828
 ```
 corner = ss_cold
 code = 173
-noise_bench_plate_uv = 61.0911
-noise_bench_hold_vhold_uv = 132.504
-noise_bench_hold_follower_uv = 104.859
-noise_bench_hold_gate_uv = 57.4772
-noise_bench_amplifier_uv = 234.451
+noise_bench_plate_uv = 60.8236
+noise_bench_hold_vhold_uv = 132.202
+noise_bench_hold_follower_uv = 104.743
+noise_bench_hold_gate_uv = 57.5325
+noise_bench_amplifier_uv = 177.505
 noise_bench_ktc2_uv = 83.2696
-noise_bench_estimate_uv = 300.925
-hold_sampled_uv = 188.649
-hold_at_out_uv = 51.9475
-jitter_at_out_uv = 40.3667
-expected_noise_uv = 243.506
-sfdr_db = 48.6341
-snr_db = 53.5844
-noise_uv = 244.81
+noise_bench_estimate_uv = 258.778
+hold_sampled_uv = 188.303
+hold_at_out_uv = 55.7887
+jitter_at_out_uv = 43.2666
+expected_noise_uv = 191.03
+sfdr_db = 49.837
+snr_db = 55.6866
+noise_uv = 191.914
 ```
 
 ### ss_hot
 
 ```
 corner = ss_hot
-code = 158
-noise_bench_plate_uv = 79.5612
-noise_bench_hold_vhold_uv = 174.047
-noise_bench_hold_follower_uv = 150.29
-noise_bench_hold_gate_uv = 74.703
-noise_bench_amplifier_uv = 240.667
+code = 159
+noise_bench_plate_uv = 79.2265
+noise_bench_hold_vhold_uv = 173.642
+noise_bench_hold_follower_uv = 150.02
+noise_bench_hold_gate_uv = 74.7817
+noise_bench_amplifier_uv = 229.853
 noise_bench_ktc2_uv = 105.863
-noise_bench_estimate_uv = 350.301
-hold_sampled_uv = 254.539
-hold_at_out_uv = 70.6921
-jitter_at_out_uv = 40.2917
-expected_noise_uv = 254.05
-sfdr_db = 47.5673
-snr_db = 53.1438
-noise_uv = 255.34
+noise_bench_estimate_uv = 342.577
+hold_sampled_uv = 254.021
+hold_at_out_uv = 75.429
+jitter_at_out_uv = 42.9616
+expected_noise_uv = 245.698
+sfdr_db = 47.1996
+snr_db = 53.4239
+noise_uv = 246.909
 ```
 
 ### ff_hot
 
 ```
 corner = ff_hot
-code = 153
-noise_bench_plate_uv = 86.941
-noise_bench_hold_vhold_uv = 209.564
-noise_bench_hold_follower_uv = 174.887
-noise_bench_hold_gate_uv = 85.3029
-noise_bench_amplifier_uv = 256.692
+code = 154
+noise_bench_plate_uv = 86.4689
+noise_bench_hold_vhold_uv = 208.984
+noise_bench_hold_follower_uv = 174.613
+noise_bench_hold_gate_uv = 85.4143
+noise_bench_amplifier_uv = 248.116
 noise_bench_ktc2_uv = 118.405
-noise_bench_estimate_uv = 393.991
-hold_sampled_uv = 298.894
-hold_at_out_uv = 122.682
-jitter_at_out_uv = 59.1912
-expected_noise_uv = 290.595
-sfdr_db = 48.7596
-snr_db = 51.9723
-noise_uv = 289.221
+noise_bench_estimate_uv = 387.94
+hold_sampled_uv = 298.222
+hold_at_out_uv = 138.154
+jitter_at_out_uv = 66.6335
+expected_noise_uv = 291.699
+sfdr_db = 49.9161
+snr_db = 51.9442
+noise_uv = 289.045
 ```
 
 ## Trim over 1000 model samples at tt
@@ -97,10 +97,10 @@ noise_uv = 289.221
 corner = tt
 samples = 1000
 comparator_sigma_mv = 1.11408
-dac_unit_sigma_pct = 8.19307
-lsb_mv = 2.47558
-error_mean_mv = 1.46697
-error_p999_mv = 4.86829
-error_max_mv = 6.38224
+dac_unit_sigma_pct = 8.80664
+lsb_mv = 2.47974
+error_mean_mv = 1.46099
+error_p999_mv = 5.99345
+error_max_mv = 8.01126
 over_limit = 0
 ```
