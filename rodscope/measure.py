@@ -77,6 +77,13 @@ def tone(samples, fundamental_bin=1):
             "worst_bin": int(np.argmax(np.insert(spurs, fundamental_bin - 1, 0)) + 1)}
 
 
+def harmonic(samples, order):
+    """Level of one harmonic against the fundamental, in dB, from a record of one tone period."""
+    found = tone(samples)
+    if not 1 < order < len(samples) // 2:
+        raise MeasurementError(f"harmonic {order} outside 2 to {len(samples) // 2 - 1}")
+    return 20 * np.log10(max(found["amplitudes"][order], 1e-300) / found["amplitude"])
+
 def beat(time, out, start, period, count, input_amplitude):
     """Sample the output once a clock period and return the beat figures."""
     instants = start + period * np.arange(count)

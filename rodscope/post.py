@@ -22,6 +22,12 @@ BEAT_NODES = ("y", "ybuf", "hold")
 # tracking levels
 TRACK_LEVELS_MV = (150, 250, 350, 450, 550)
 
+# output path distortion, the second of two tone periods
+DISTORTION_CODES = (96, 128, 160)
+DISTORTION_START = 1e-6
+DISTORTION_PERIOD = 1e-6
+DISTORTION_POINTS = 200
+
 # sampler chain record
 CHAIN_SETTLED = 0.5e-6
 PLATE_LEAD = 0.5e-9
@@ -117,7 +123,21 @@ def hold_chain(folder):
     return figures
 
 
-BENCHES = {"beat": beat, "track": track, "hold_chain": hold_chain}
+def distortion(folder):
+    traces = {code: f"v(out{code})" for code in DISTORTION_CODES}
+    waves = measure.read_raw(folder / "amplifier_distortion.raw", ["time", *traces.values()])
+    instants = DISTORTION_START + DISTORTION_PERIOD * np.arange(DISTORTION_POINTS) / DISTORTION_POINTS
+    figures = {}
+    for code, trace in traces.items():
+        record = measure.sample(waves["time"], waves[trace], instants)
+        figures[f"hd2_code{code}_db"] = measure.harmonic(record, 2)
+        figures[f"hd3_code{code}_db"] = measure.harmonic(record, 3)
+        print(f"code {code}: HD2 {figures[f'hd2_code{code}_db']:.1f} dB, HD3 {figures[f'hd3_code{code}_db']:.1f} dB",
+              file=sys.stderr)
+    figures["hd2_db"] = measure.worst([figures[f"hd2_code{code}_db"] for code in DISTORTION_CODES], "max")
+    return figures
+
+BENCHES = {"beat": beat, "track": track, "hold_chain": hold_chain, "distortion": distortion}
 
 
 def main(arguments):
