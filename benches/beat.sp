@@ -18,6 +18,12 @@ save v(out) v(vtarget) v(done) v(vdd) v(xdut.vhold) i(vdd) v(xdut.y) v(xdut.ybuf
 tran $&tstep 2.8u 0 $&tstep
 write beat.raw v(out) v(xdut.y) v(xdut.ybuf) v(xdut.hold) v(xdut.phi1) v(xdut.phi2e)
 
+* offset at mid code before the search
+meas tran out_untrimmed avg v(out) from=0.40u to=0.45u
+meas tran target_before avg v(vtarget) from=0.40u to=0.45u
+let offset_mv = (out_untrimmed - target_before) * 1000
+echo "offset_mv = $&offset_mv"
+
 * trim result with vcal still selected
 meas tran out_trimmed avg v(out) from=1.39u to=1.44u
 meas tran target_level avg v(vtarget) from=1.39u to=1.44u

@@ -135,7 +135,7 @@ foreach code 0 128 255
 
   * Input window at mid code: hold levels where out stays within 5 mV of the slope-one line through 1.05 V
   if $code = 128
-    dc vhold_cl 0.5 1.6 0.005
+    dc vhold_cl 0.2 1.9 0.005
     let error = v(out_cl) - v(hold_cl)
     meas dc offset_mid find error at=1.05
     let deviation = abs(error - offset_mid)

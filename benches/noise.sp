@@ -39,7 +39,9 @@ Xfollower2_filter ibias_sf ibias_sf_gate vdd 0 gate_filter
 Xhold2 ybuf2 hold2 high low vdd 0 output_sampler
 Chold2 hold2 0 30f
 
-* copy 3, amplifier, feedback and DAC at full code while C2 holds
+* copy 3, amplifier, feedback and DAC at code 160 while C2 holds
+* Code 160 is the highest at which the trim can end while the offset before
+* trim stays within its row, and it switches in the most sources of that range.
 * Hold the input at the held level through an inductor and keep it quiet
 * with 10 nF. The held sample's own noise is in the hold term, and an off
 * switch into a lone C2 would integrate its leakage noise for seconds.
@@ -47,7 +49,7 @@ Lheld ybuf2 hold3 100meg
 Cheld hold3 0 10n
 Xamp3 hold3 inm3 out3 ibias_amp ibias_amp_sink vdd 0 output_amplifier
 Xamp3_filter ibias_amp ibias_amp_sink 0 0 gate_filter
-Xdac3 inm3 high high high high high high high high vtarget ibias_dac ibias_dac_sinkref ibias_dac_sink vdd 0 trim_dac
+Xdac3 inm3 low low low low low high low high vtarget ibias_dac ibias_dac_sinkref ibias_dac_sink vdd 0 trim_dac
 Xdac3_filter ibias_dac_sinkref ibias_dac_sink 0 0 gate_filter
 Cload3 out3 0 2p
 
@@ -118,11 +120,12 @@ foreach device xrf1 xrf2
   let rf_power = rf_power + {$name}.rbody^2 + {$name}.rhead^2
 end
 
-* Sum the DAC sources, switches and drivers with their gate
+* Sum the DAC sources, switches and selects with their gate
 * The gate's noise, from the reference amplifier and the reference branch,
-* reaches out through every source switched in, so it is counted with them.
+* reaches out through the level shift and every source switched in, so it is
+* counted with them.
 let sources_power = 0
-foreach device xcore.xmreference xamplifier.xmload1 xamplifier.xmload2
+foreach device xcore.xmreference xcore.xmshift xamplifier.xmload1 xamplifier.xmload2
   set name = "onoise_total.m.xdac3.$device"
   let sources_power = sources_power + {$name}.msky130_fd_pr__pfet_01v8_lvt^2
 end
@@ -134,15 +137,15 @@ foreach device xmbias xmtail
   set name = "onoise_total.m.xdac3.xamplifier.$device"
   let sources_power = sources_power + {$name}.msky130_fd_pr__nfet_01v8^2
 end
-foreach bit 0 1 2 3 4 5 6 7
-  foreach device xmsource xmon xmdump
-    set name = "onoise_total.m.xdac3.xcore.$device$bit"
-    let sources_power = sources_power + {$name}.msky130_fd_pr__pfet_01v8_lvt^2
+foreach bit 0 1 2 3 4 5 6
+  set name = "onoise_total.m.xdac3.xcore.xbit$bit"
+  let sources_power = sources_power + {$name}.xmsource.msky130_fd_pr__pfet_01v8_lvt^2 + {$name}.xmsource_on.msky130_fd_pr__pfet_01v8^2
+  foreach select xsource_select xsink_select
+    let sources_power = sources_power + {$name}.{$select}.xmna.msky130_fd_pr__nfet_01v8^2 + {$name}.{$select}.xmnb.msky130_fd_pr__nfet_01v8^2
+    let sources_power = sources_power + {$name}.{$select}.xmpa.msky130_fd_pr__pfet_01v8_hvt^2 + {$name}.{$select}.xmpb.msky130_fd_pr__pfet_01v8_hvt^2
   end
-  set name = "onoise_total.m.xdac3.xcore.xdriver$bit"
-  let sources_power = sources_power + {$name}.xmn1.msky130_fd_pr__nfet_01v8^2 + {$name}.xmn2.msky130_fd_pr__nfet_01v8^2
-  let sources_power = sources_power + {$name}.xmp1.msky130_fd_pr__pfet_01v8^2 + {$name}.xmp2.msky130_fd_pr__pfet_01v8^2
 end
+let sources_power = sources_power + onoise_total.m.xdac3.xcore.xlow.xmn.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdac3.xcore.xlow.xmp.msky130_fd_pr__pfet_01v8_hvt^2
 foreach string xresistor1 xresistor2 xresistor3
   foreach device .xr1 .xr2 .xr3 .xr4 .xr5 .xr6 .xr7 .xr8
     set name = "onoise_total_r.xdac3.xcore.$string$device"
@@ -150,33 +153,33 @@ foreach string xresistor1 xresistor2 xresistor3
   end
 end
 
-* Sum the DAC sink with its diode, filter and degeneration
+* Sum the DAC sinks with their diode and filter
 let dac_sink_power = 0
 let dac_sink_power = dac_sink_power + onoise_total.m.xdac3.xcore.xmsinkcopy.msky130_fd_pr__pfet_01v8_lvt^2
-foreach device xmsinkref xmsink
+foreach device xmsinkref xmlow xmlow_on xbit0.xmsink xbit0.xmsink_on xbit1.xmsink xbit1.xmsink_on xbit2.xmsink xbit2.xmsink_on xbit3.xmsink xbit3.xmsink_on xbit4.xmsink xbit4.xmsink_on xbit5.xmsink xbit5.xmsink_on xbit6.xmsink xbit6.xmsink_on
   set name = "onoise_total.m.xdac3.xcore.$device"
   let dac_sink_power = dac_sink_power + {$name}.msky130_fd_pr__nfet_01v8^2
-end
-foreach device xcore.xrref1 xcore.xrref2 xcore.xrsink1 xcore.xrsink2 xcore.xrsink3 xcore.xrsink4 xcore.xrsink5 xcore.xrsink6 xcore.xrsink7 xcore.xrsink8
-  set name = "onoise_total_r.xdac3.$device"
-  let dac_sink_power = dac_sink_power + {$name}.rbody^2 + {$name}.rhead^2
 end
 foreach device xr1 xr2
   set name = "onoise_total_r.xdac3_filter.$device"
   let dac_sink_power = dac_sink_power + {$name}.rbody^2 + {$name}.rhead^2
 end
 
-* Sum the amplifier's sink with its filter and bias mirror
+* Sum the amplifier's sink and tail with their filter and bias branches
 let sink_power = 0
-foreach device xmsink xmbias xmtail
+foreach device xmsink xmbias xmtail xmtail_cascode xmtail_copy xmtail_reference xmcascode_reference
   set name = "onoise_total.m.xamp3.xopamp.$device"
   let sink_power = sink_power + {$name}.msky130_fd_pr__nfet_01v8^2
+end
+foreach device xmtail_turn xmtail_feed xmcascode_feed
+  set name = "onoise_total.m.xamp3.xopamp.$device"
+  let sink_power = sink_power + {$name}.msky130_fd_pr__pfet_01v8_lvt^2
 end
 foreach device xr1 xr2
   set name = "onoise_total_r.xamp3_filter.$device"
   let sink_power = sink_power + {$name}.rbody^2 + {$name}.rhead^2
 end
-foreach device xrbias1 xrbias2 xrbias3 xrbias4 xrtail1 xrtail2 xrsink1 xrsink2 xrsink3 xrsink4
+foreach device xrbias1 xrbias2 xrbias3 xrbias4 xrtail1 xrtail2 xrtail3 xrtail4 xrsink1 xrsink2 xrsink3 xrsink4
   set name = "onoise_total_r.xamp3.xopamp.$device"
   let sink_power = sink_power + {$name}.rbody^2 + {$name}.rhead^2
 end

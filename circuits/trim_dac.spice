@@ -21,94 +21,61 @@ Ccw_tail tail vss 3f
 Ccw_mirror mirror vss 3f
 .ends trim_reference_amplifier
 
-* Reference branch, switched sources and sink
+* Reference branch, level shift and sign-magnitude units
 .subckt trim_dac_core inm code0 code1 code2 code3 code4 code5 code6 code7 gate sense sinkref sink_gate vdd vss
 
 * Reference current, 0.9 V over 24 Rf units
-XMreference sense gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=30 mult=30 $ 30 units carry 15 uA, so the 0.5 uA unit gives a 2.5 mV LSB and ±300 mV with 4 % to spare
+XMreference sense gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 m=30 mult=30 $ 30 units carry 15 uA, so the 0.5 uA unit gives a 2.5 mV LSB and ±300 mV with 4 % to spare
 Xresistor1 sense r8 vss trim_reference_resistor
 Xresistor2 r8 r16 vss trim_reference_resistor
 Xresistor3 r16 vss vss trim_reference_resistor
 
-* Half-scale sink
-* A gate_filter from sinkref to sink_gate keeps the diode's noise, copied
-* sixteen times, out of Rf.
-XMsinkcopy sinkref gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=8 mult=8 $ 8 units, 4 uA into the sink diode
-XMsinkref sinkref sinkref ref_source vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 4 uA diode, long for output resistance
-XRref1 ref_source ref_mid vss sky130_fd_pr__res_high_po w=0.35 l=42 $ 40 kohm unit, 80 kohm drops 0.32 V like the sink's 5 kohm
-XRref2 ref_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=42
-XMsink inm sink_gate sink_source vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=16 mult=16 $ 64 uA half scale, long for output resistance
+* Level shift at mid code
+* The untrimmed chain sits about 100 mV above the target, so 40 units always
+* feed inm and centre the search near code 128. The unit is short and wide
+* for a Vdsat near 0.2 V, because inm reaches 1.25 V on a 1.62 V supply.
+XMshift inm gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 m=40 mult=40 $ 20 uA, 100 mV through Rf
 
-* Degenerate the sink
-* gm times Rf is near two without it, so any gate noise doubles at out.
-* Eight 40 kohm units in parallel keep the 1:16 ratio of the diode's 80 kohm.
-XRsink1 sink_source vss vss sky130_fd_pr__res_high_po w=0.35 l=42 $ 40 kohm unit, 5 kohm in all
-XRsink2 sink_source vss vss sky130_fd_pr__res_high_po w=0.35 l=42
-XRsink3 sink_source vss vss sky130_fd_pr__res_high_po w=0.35 l=42
-XRsink4 sink_source vss vss sky130_fd_pr__res_high_po w=0.35 l=42
-XRsink5 sink_source vss vss sky130_fd_pr__res_high_po w=0.35 l=42
-XRsink6 sink_source vss vss sky130_fd_pr__res_high_po w=0.35 l=42
-XRsink7 sink_source vss vss sky130_fd_pr__res_high_po w=0.35 l=42
-XRsink8 sink_source vss vss sky130_fd_pr__res_high_po w=0.35 l=42
+* Sink reference
+* A gate_filter from sinkref to sink_gate keeps the diode's noise out of Rf.
+XMsinkcopy sinkref gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 m=8 mult=8 $ 8 units, 4 uA into the sink diode
+XMsinkref sinkref sinkref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=8 mult=8 $ 8 sink units as a diode
 
-* Binary-weighted switched sources
-* Each m copy is a unit, and mult scales its single mismatch draw to that of m independent units.
-XMsource0 node0 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ LSB unit, long so it stays flat with 0.35 V across it
-Xdriver0 code0 on0 off0 vdd vss trim_switch_driver
-XMon0 node0 on0 inm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ width follows the weight, so every bit drops the same few mV
-XMdump0 node0 off0 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ matches XMon0
-
-XMsource1 node1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=2 mult=2 $ 2 units
-Xdriver1 code1 on1 off1 vdd vss trim_switch_driver
-XMon1 node1 on1 inm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=2 mult=2 $ width follows the weight, so every bit drops the same few mV
-XMdump1 node1 off1 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=2 mult=2 $ matches XMon1
-
-XMsource2 node2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=4 mult=4 $ 4 units
-Xdriver2 code2 on2 off2 vdd vss trim_switch_driver
-XMon2 node2 on2 inm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=4 mult=4 $ width follows the weight, so every bit drops the same few mV
-XMdump2 node2 off2 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=4 mult=4 $ matches XMon2
-
-XMsource3 node3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=8 mult=8 $ 8 units
-Xdriver3 code3 on3 off3 vdd vss trim_switch_driver
-XMon3 node3 on3 inm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=8 mult=8 $ width follows the weight, so every bit drops the same few mV
-XMdump3 node3 off3 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=8 mult=8 $ matches XMon3
-
-XMsource4 node4 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=16 mult=16 $ 16 units
-Xdriver4 code4 on4 off4 vdd vss trim_switch_driver
-XMon4 node4 on4 inm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=16 mult=16 $ width follows the weight, so every bit drops the same few mV
-XMdump4 node4 off4 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=16 mult=16 $ matches XMon4
-
-XMsource5 node5 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=32 mult=32 $ 32 units
-Xdriver5 code5 on5 off5 vdd vss trim_switch_driver
-XMon5 node5 on5 inm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=32 mult=32 $ width follows the weight, so every bit drops the same few mV
-XMdump5 node5 off5 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=32 mult=32 $ matches XMon5
-
-XMsource6 node6 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=64 mult=64 $ 64 units
-Xdriver6 code6 on6 off6 vdd vss trim_switch_driver
-XMon6 node6 on6 inm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=64 mult=64 $ width follows the weight, so every bit drops the same few mV
-XMdump6 node6 off6 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=64 mult=64 $ matches XMon6
-
-XMsource7 node7 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=128 mult=128 $ 128 units
-Xdriver7 code7 on7 off7 vdd vss trim_switch_driver
-XMon7 node7 on7 inm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=128 mult=128 $ width follows the weight, so every bit drops the same few mV
-XMdump7 node7 off7 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=128 mult=128 $ matches XMon7
+* Units by bit
+* Above mid code (code7 high) the bits switch sources in, below it the
+* inverted bits switch sinks in, and one more sink unit makes code 127 one
+* LSB above code 128. Units not selected are off rather than dumped.
+Xbit0 inm code0 code7 gate sink_gate vdd vss trim_dac_bit weight=1
+Xbit1 inm code1 code7 gate sink_gate vdd vss trim_dac_bit weight=2
+Xbit2 inm code2 code7 gate sink_gate vdd vss trim_dac_bit weight=4
+Xbit3 inm code3 code7 gate sink_gate vdd vss trim_dac_bit weight=8
+Xbit4 inm code4 code7 gate sink_gate vdd vss trim_dac_bit weight=16
+Xbit5 inm code5 code7 gate sink_gate vdd vss trim_dac_bit weight=32
+Xbit6 inm code6 code7 gate sink_gate vdd vss trim_dac_bit weight=64
+Xlow code7 low vdd vss logic_inverter
+XMlow_on inm low low_node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ as a bit-0 sink switch
+XMlow low_node sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ one sink unit
 
 * Estimated wire loads
 Ccw_gate gate vss 20f
 Ccw_sense sense vss 5f
 Ccw_sinkref sinkref vss 3f
 Ccw_sink_gate sink_gate vss 5f
-Ccw_sink_source sink_source vss 10f
 Ccw_inm inm vss 15f
+Ccw_low low vss 2f
 .ends trim_dac_core
 
-* Switch driver, both polarities
-.subckt trim_switch_driver code on off vdd vss
-XMn1 on code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ minimum, the trim clock is slow
-XMp1 on code vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ about twice the NMOS width
-XMn2 off on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ minimum
-XMp2 off on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ about twice the NMOS width
-.ends trim_switch_driver
+* One bit of sources and sinks
+.subckt trim_dac_bit inm code sign gate sink_gate vdd vss weight=1
+Xsource_select code sign source_select vdd vss logic_nand2
+XMsource source_node gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 m={weight} mult={weight} $ the reference's unit
+XMsource_on source_node source_select inm vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m={weight} mult={weight} $ width follows the weight; an lvt switch let an off unit push 10 uA into inm at ff_hot, and an hvt one cascoded the unit in mid-range
+Xsink_select code sign sink_select vdd vss logic_nor2
+XMsink_on inm sink_select sink_node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 m={weight} mult={weight} $ width follows the weight
+XMsink sink_node sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m={weight} mult={weight} $ 0.5 uA unit; small, because the 128 units load the sink gate filter and slow the start-up
+Ccw_source_select source_select vss 2f
+Ccw_sink_select sink_select vss 2f
+.ends trim_dac_bit
 
 * Reference resistor, eight Rf units
 .subckt trim_reference_resistor a b vss
