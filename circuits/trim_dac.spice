@@ -16,9 +16,19 @@ XMtarget gate vtarget tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.
 XMload1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2.5 uA mirror
 XMload2 gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ matches XMload1
 
+* Pull the gate down at power-up
+* The tail alone slews the source gates, about 13 pF, for over 1.5 us after a
+* supply step. The inverter runs from vtarget, so once sense reaches its level
+* neither the inverter's PMOS nor the pull-down has any gate drive, and both
+* carry leakage only.
+XMkickp kick sense vtarget vtarget sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ own well on vtarget, so a vtarget that leads vdd biases no junction; long for under 1 nA at ff_hot
+XMkickn kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ weak, puts the trip at 0.43 to 0.53 V of sense
+XMpull gate kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 27 to 46 uA at full drive, several times the tail
+
 * Estimated wire loads
 Ccw_tail tail vss 3f
 Ccw_mirror mirror vss 3f
+Ccw_kick kick vss 2f
 .ends trim_reference_amplifier
 
 * Reference branch, switched sources and sink
