@@ -31,29 +31,31 @@ XDD2 ibias_dac_fast ibias_dac_fast 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 a
 XDC2 ibias_cmp_fast ibias_cmp_fast 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * Hold the DAC and its amplifier at code 0 on the stepped supply
-* hold rises with the supply, as the output sampler would drive it.
+* hold rises with the supply, as the output sampler would drive it, and the
+* DAC copies take vtarget through their own resistor to leave the vhold copy alone.
 Vlevel level 0 pwl(0 0 100n 1.05)
-Xbias_low vtarget vhold_low ibias_sf_low ibias_amp_low ibias_dac_low ibias_cmp_low vdd_fast 0 bias_reference
+Rtarget_dac target_source vtarget_dac 1k
+Xbias_low vtarget_dac vhold_low ibias_sf_low ibias_amp_low ibias_dac_low ibias_cmp_low vdd_fast 0 bias_reference
 Rsf_low ibias_sf_low 0 1
 Rcmp_low ibias_cmp_low 0 1
 Rlevel_low level hold_low 600
 Chold_low hold_low 0 320f
 Xamp_low hold_low inm_low out_low ibias_amp_low ibias_amp_low_sink vdd_fast 0 output_amplifier
 Xamp_low_filter ibias_amp_low ibias_amp_low_sink 0 0 gate_filter
-Xdac_low inm_low 0 0 0 0 0 0 0 0 vtarget ibias_dac_low ibias_dac_low_sinkref ibias_dac_low_sink vdd_fast 0 trim_dac
+Xdac_low inm_low 0 0 0 0 0 0 0 0 vtarget_dac ibias_dac_low ibias_dac_low_sinkref ibias_dac_low_sink vdd_fast 0 trim_dac
 Xdac_low_filter ibias_dac_low_sinkref ibias_dac_low_sink 0 0 gate_filter
 Cw_inm_low inm_low 0 8f
 Cload_low out_low 0 2p
 
 * Hold another copy at code 255
-Xbias_high vtarget vhold_high ibias_sf_high ibias_amp_high ibias_dac_high ibias_cmp_high vdd_fast 0 bias_reference
+Xbias_high vtarget_dac vhold_high ibias_sf_high ibias_amp_high ibias_dac_high ibias_cmp_high vdd_fast 0 bias_reference
 Rsf_high ibias_sf_high 0 1
 Rcmp_high ibias_cmp_high 0 1
 Rlevel_high level hold_high 600
 Chold_high hold_high 0 320f
 Xamp_high hold_high inm_high out_high ibias_amp_high ibias_amp_high_sink vdd_fast 0 output_amplifier
 Xamp_high_filter ibias_amp_high ibias_amp_high_sink 0 0 gate_filter
-Xdac_high inm_high vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast vtarget ibias_dac_high ibias_dac_high_sinkref ibias_dac_high_sink vdd_fast 0 trim_dac
+Xdac_high inm_high vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast vtarget_dac ibias_dac_high ibias_dac_high_sinkref ibias_dac_high_sink vdd_fast 0 trim_dac
 Xdac_high_filter ibias_dac_high_sinkref ibias_dac_high_sink 0 0 gate_filter
 Cw_inm_high inm_high 0 8f
 Cload_high out_high 0 2p
