@@ -179,7 +179,7 @@ foreach device xr1 xr2
   set name = "onoise_total_r.xamp3_filter.$device"
   let sink_power = sink_power + {$name}.rbody^2 + {$name}.rhead^2
 end
-foreach device xrbias1 xrbias2 xrbias3 xrbias4 xrtail1 xrtail2 xrtail3 xrtail4 xrsink1 xrsink2 xrsink3 xrsink4
+foreach device xrbias1 xrbias2 xrbias3 xrbias4 xrtail1 xrtail2 xrtail3 xrtail4 xrsink1 xrsink2 xrsink3 xrsink4 xrsink5
   set name = "onoise_total_r.xamp3.xopamp.$device"
   let sink_power = sink_power + {$name}.rbody^2 + {$name}.rhead^2
 end

@@ -57,6 +57,28 @@ def test_tone_rejects_short_or_broken_records():
 
 # sampling the beat
 
+
+def test_harmonic_reads_each_order():
+    print("harmonics at -66 dB and -58 dB read back by order")
+    samples = record(0.17, second=0.17 * 10 ** (-66 / 20), third=0.17 * 10 ** (-58 / 20), count=200)
+    assert measure.harmonic(samples, 2) == pytest.approx(-66.0, abs=0.01)
+    assert measure.harmonic(samples, 3) == pytest.approx(-58.0, abs=0.01)
+
+
+def test_harmonic_catches_factor_of_two():
+    single = measure.harmonic(record(0.17, second=0.0001, count=200), 2)
+    double = measure.harmonic(record(0.17, second=0.0002, count=200), 2)
+    assert double - single == pytest.approx(20 * np.log10(2), abs=0.01)
+
+
+def test_harmonic_rejects_bad_order_and_records():
+    with pytest.raises(measure.MeasurementError):
+        measure.harmonic(record(0.17, count=200), 1)
+    with pytest.raises(measure.MeasurementError):
+        measure.harmonic(record(0.17, count=200), 100)
+    with pytest.raises(measure.MeasurementError):
+        measure.harmonic([0.9, np.nan] * 50, 2)
+
 def test_beat_gain_and_order():
     print("beat sampled from a dense waveform")
     time = np.linspace(0, 1.2e-6, 120001)
