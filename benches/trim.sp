@@ -24,6 +24,17 @@ meas tran target_before avg v(vtarget) from=0.40u to=0.45u
 let offset_mv = (out_untrimmed - target_before) * 1000
 echo "offset_mv = $&offset_mv"
 
+* out's motion over the 10 ns before each strobe, the trim clock's falling
+* edges from 0.55 us, as a check that each trial step has settled
+let strobe_motion_mv = 0
+foreach strobe 0.55u 0.65u 0.75u 0.85u 0.95u 1.05u 1.15u 1.25u
+  meas tran at_strobe find v(out) at=$strobe
+  let before = $strobe - 10n
+  meas tran before_strobe find v(out) at=$&before
+  let strobe_motion_mv = max(strobe_motion_mv, 1000*abs(at_strobe - before_strobe))
+end
+echo "strobe_motion_mv = $&strobe_motion_mv"
+
 * error after the search, vcal still selected
 meas tran out_trimmed avg v(out) from=1.39u to=1.44u
 meas tran target_after avg v(vtarget) from=1.39u to=1.44u
