@@ -20,6 +20,15 @@ RECORD_COUNT = 100
 TRACK_STEPS = 400
 PULSE_PERIODS = 20
 
+# amplifier alone: the distortion bench's sine on hold, centred where out
+# sits on the trim target
+DISTORTION_HZ = 1e6
+DISTORTION_AMPLITUDE = 0.17
+OUTPUT_TARGET = 0.9
+
+# share of a table's span by which the sine may pass its ends
+EXTRAPOLATION = 0.1
+
 # parameters that every corner's file must hold
 PARAMETERS = {
     "corner": str, "temperature_c": float,
@@ -299,6 +308,54 @@ class Chain:
         return self.read(window, hold)
 
 
+def amplifier_centre(chain, parameters):
+    """Hold level where the amplifier's static curve puts out the trim target."""
+    swept = np.asarray(parameters["amplifier_hold_v"], dtype=float)
+    shifted = chain.amplifier.coefficients.copy()
+    shifted[-1] -= OUTPUT_TARGET
+    margin = EXTRAPOLATION * np.ptp(swept)
+    roots = [root.real for root in np.roots(shifted)
+             if abs(root.imag) < 1e-9 and swept.min() - margin <= root.real <= swept.max() + margin]
+    if len(roots) != 1:
+        raise ParameterError(f"the amplifier's static curve reaches {OUTPUT_TARGET} V {len(roots)} times "
+                             f"about its sweep of {swept.min():.3f} to {swept.max():.3f} V")
+    return float(roots[0])
+
+
+def amplifier_hd2(parameters):
+    """HD2 in dB of the model's amplifier alone for the distortion bench's sine on hold.
+
+    Hold takes one value a clock period, as in the beat, and each value is
+    read as Chain.read reads it, with the window at the hold level. The step
+    table's lag at zero step is C2's gate charge landing as the window
+    closes, which the sine alone does not carry, so it is taken off.
+    """
+    chain = Chain(parameters)
+    if chain.lag is None:
+        raise ParameterError("no amplifier step table")
+    centre = amplifier_centre(chain, parameters)
+
+    # keep the sine within the sweep and the step table
+    for name in ("amplifier_hold_v", "step_hold_v"):
+        levels = np.asarray(parameters[name], dtype=float)
+        margin = EXTRAPOLATION * np.ptp(levels)
+        low, high = centre - DISTORTION_AMPLITUDE, centre + DISTORTION_AMPLITUDE
+        if low < levels.min() - margin or high > levels.max() + margin:
+            raise ParameterError(f"the sine on hold, {centre:.3f} V +- {DISTORTION_AMPLITUDE} V, leaves {name} "
+                                 f"({levels.min():.3f} to {levels.max():.3f} V)")
+
+    # hold one value a clock period over one tone period
+    moments = np.arange(round(CLOCK_HZ / DISTORTION_HZ)) / CLOCK_HZ
+    hold = centre + DISTORTION_AMPLITUDE * np.sin(2 * np.pi * DISTORTION_HZ * moments)
+    largest = float(np.max(np.abs(np.diff(hold, prepend=hold[-1]))))
+    table = float(np.max(np.abs(parameters["step_size_v"])))
+    if largest > table * (1 + EXTRAPOLATION):
+        raise ParameterError(f"the sine steps {largest * 1e3:.1f} mV a period, the step table "
+                             f"{table * 1e3:.1f} mV at most")
+    out = chain.read(hold, hold) - chain.lag(hold, np.zeros_like(hold))
+    return float(measure.harmonic(out, 2))
+
+
 def tone(time):
     return TONE_CENTRE + TONE_AMPLITUDE * np.sin(2 * np.pi * TONE_HZ * time)
 
@@ -459,6 +516,8 @@ def report(parameters, out=sys.stdout):
     budget = terms(parameters)
     sums = group_sums(budget)
     sampled = noise(parameters)
+    distortion = amplifier_hd2(parameters)
+    centre = amplifier_centre(Chain(parameters), parameters)
 
     print(f"model of corner {parameters['corner']} at code {parameters['code']}", file=sys.stderr)
     print(f"{'term':<20} {'group':<6} {'spur dB':>8}", file=sys.stderr)
@@ -466,6 +525,7 @@ def report(parameters, out=sys.stdout):
         print(f"{term:<20} {TERMS[term]:<6} {value:8.1f}", file=sys.stderr)
     for group in ("level", "rate", "total"):
         print(f"{group + ' sum':<20} {'':<6} {sums[group]:8.1f}", file=sys.stderr)
+    print(f"amplifier alone, 1 MHz sine about {centre:.4f} V on hold: HD2 {distortion:.1f} dB", file=sys.stderr)
 
     figures = {"sfdr_db": found["sfdr_db"], "gain": found["amplitude"] / TONE_AMPLITUDE,
                "worst_spur_bin": found["worst_bin"]}
@@ -474,6 +534,7 @@ def report(parameters, out=sys.stdout):
     figures.update({"ktc1_uv": sampled["ktc1_v"] * 1e6, "ktc2_uv": sampled["ktc2_v"] * 1e6,
                     "jitter_fs": sampled["jitter_s"] * 1e15, "jitter_uv": sampled["jitter_v"] * 1e6,
                     "ktc_jitter_uv": sampled["total_v"] * 1e6, "noise_reading": sampled["reading"]})
+    figures.update({"amplifier_hd2_db": distortion, "amplifier_centre_v": centre})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", file=out)
     return figures

@@ -22,6 +22,7 @@ AGREEMENT_CORNERS = ("tt",)
 WORKERS = 2
 STEP_COPIES = 5
 CODED_RECORD_START = 1.006e-6
+MOVED_COPY = 128
 CAPACITORS = {"c1_f": ("sampler_core", {"x", "y"}), "c2_f": ("output_sampler", {"hold", "vss"})}
 NUMBER = f"({report.NUMBER})"
 
@@ -175,6 +176,34 @@ def step_values(parameters, code):
     return values
 
 
+def distortion_deck(folder, header, netlist, code):
+    """The distortion deck with its middle copy, which its AC sweep reads, moved to the stated code."""
+    path = deck("amplifier_distortion.sp", folder, header, netlist)
+    text, count = re.subn(rf"^(Xpath{MOVED_COPY} .* code=){MOVED_COPY}$", rf"\g<1>{code}", path.read_text(),
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"amplifier_distortion.sp: no single copy Xpath{MOVED_COPY} at code {MOVED_COPY}")
+    path.write_text(text)
+    return path
+
+
+def distortion(folder, text, code):
+    """HD2 of each copy of the distortion deck by its code, the moved copy's centre and closed loop."""
+    codes = {copy: code if copy == MOVED_COPY else copy for copy in post.DISTORTION_CODES}
+    waves = measure.read_raw(folder / "amplifier_distortion.raw", ["time", *(f"v(out{copy})" for copy in codes)])
+    instants = post.DISTORTION_START + post.DISTORTION_PERIOD * np.arange(post.DISTORTION_POINTS) \
+        / post.DISTORTION_POINTS
+    found = {"hd2_db": {}}
+    for copy, held in codes.items():
+        record = measure.sample(waves["time"], waves[f"v(out{copy})"], instants)
+        found["hd2_db"][held] = float(measure.harmonic(record, 2))
+        log(f"distortion bench at code {held}: HD2 {found['hd2_db'][held]:.1f} dB")
+    found["centre_v"] = figure(text, f"centre_code{MOVED_COPY}_v", "distortion")
+    for millivolts in (730, 1250):
+        found[f"closed_loop_{millivolts}mv_mhz"] = figure(text, f"closed_loop_{millivolts}mv_mhz", "distortion")
+    return found
+
+
 def capacitor_units(netlist):
     """Count each cell's MIM units between the named nodes, by width and length."""
     text = Path(netlist).read_text()
@@ -282,6 +311,12 @@ def main(compare=True):
                     beats[held] = pool.submit(simulate, deck("beat_coded.sp", folder / f"beat_{held}", header,
                                                              netlist, {"code": held}, top))
 
+            # distortion bench at the stated code, beside the model's amplifier alone
+            bench_distortion = None
+            if compare:
+                bench_distortion = pool.submit(simulate_whole, distortion_deck(folder / "distortion", header,
+                                                                               netlist, code))
+
             # amplifier at each code: static sweep, and its read while hold steps
             sweeps, steps = {}, {}
             for held in codes:
@@ -303,6 +338,18 @@ def main(compare=True):
             print(f"untrimmed_offset_mv = {offset * 1e3:.6g}")
             print(f"trim_code = {trimmed}")
             print(f"code = {code}")
+            if bench_distortion is not None:
+                measured = distortion(folder / "distortion", bench_distortion.result(), code)
+                at_code = measured["hd2_db"][code]
+                print(f"distortion_hd2_db = {at_code:.6g}")
+                print(f"amplifier_hd2_error_db = {figures['amplifier_hd2_db'] - at_code:.6g}")
+                print(f"distortion_centre_v = {measured['centre_v']:.6g}")
+                for held, value in measured["hd2_db"].items():
+                    if held != code:
+                        print(f"distortion_hd2_code{held}_db = {value:.6g}")
+                for millivolts in (730, 1250):
+                    name = f"closed_loop_{millivolts}mv_mhz"
+                    print(f"distortion_{name} = {measured[name]:.6g}")
             if beats:
                 transistors = {}
                 for held in codes:
@@ -351,6 +398,9 @@ def record_table(folder, corners, command, source):
              "| beat gain | model gain |", "|---|---|---|---|---|---|---|---|"]
     terms = ["| corner | " + " | ".join(model.TERMS) + " | level sum | rate sum | total sum |",
              "|---" * (len(model.TERMS) + 4) + "|"]
+    amplifier = ["| corner | code | model HD2 dB | bench HD2 dB | model less bench dB | bench at code 96 dB "
+                 "| bench at code 160 dB | bench closed loop at hold 0.73 V MHz | at 1.25 V MHz |",
+                 "|---" * 9 + "|"]
     agreement = []
     for corner in corners:
         beat = recorded(folder / "beat", "beat", corner)
@@ -365,6 +415,13 @@ def record_table(folder, corners, command, source):
         values = need(found, [f"term_{term}_db" for term in model.TERMS]
                       + [f"{group}_sum_db" for group in ("level", "rate", "total")], where)
         terms.append(f"| {corner} | " + " | ".join(f"{value:.1f}" for value in values) + " |")
+        names = ["amplifier_hd2_db", "distortion_hd2_db", "amplifier_hd2_error_db", "distortion_hd2_code96_db",
+                 "distortion_hd2_code160_db", "distortion_closed_loop_730mv_mhz", "distortion_closed_loop_1250mv_mhz"]
+        if code in (96, 160):
+            found = {**found, f"distortion_hd2_code{code:.0f}_db": found["distortion_hd2_db"]}
+        model_hd2, bench_hd2, error, low, high, narrow, wide = need(found, names, where)
+        amplifier.append(f"| {corner} | {code:.0f} | {model_hd2:.1f} | {bench_hd2:.1f} | {error:+.1f} | {low:.1f} | "
+                         f"{high:.1f} | {narrow:.2f} | {wide:.2f} |")
         if "transistor_sfdr_db" in found:
             names = ["code_below", "sfdr_below_db", "transistor_sfdr_below_db", "transistor_sfdr_db",
                      "code_above", "sfdr_above_db", "transistor_sfdr_above_db"]
@@ -374,6 +431,10 @@ def record_table(folder, corners, command, source):
                           f"| {corner} | {above:.0f} | {model_above:.2f} | {beat_above:.2f} |"]
     lines += ["", "Spur of each model term alone, every other term straight, in dB against the fundamental:", "",
               *terms]
+    lines += ["", "The output amplifier alone with a 1 MHz, 0.34 Vpp sine on hold about the level that puts out "
+              "on the 0.9 V target: the model's static curve and step table, hold stepping once a clock period, "
+              "beside benches/amplifier_distortion.sp with its code 128 copy moved to the beat's code "
+              "(schematic):", "", *amplifier]
     if agreement:
         lines += ["", "The model bench's agreement: the model and the transistor chain with the code held "
                   "(benches/beat_coded.sp), at the code and one code either side:", "",

@@ -355,3 +355,85 @@ def test_trim_statistics_grow_with_comparator_offset():
 def test_missing_mismatch_runs_fail(tmp_path):
     with pytest.raises(model.ParameterError):
         model.sample_figures(tmp_path, "comparator", "offset_mv")
+
+
+# amplifier alone on the distortion bench's sine
+SINE_CENTRE = 1.0
+
+
+def amplifier_parameters(quadratic=0.0, lag=lambda hold, step: 0.0 * hold, shift=-0.1):
+    """An amplifier whose static curve puts out the target at SINE_CENTRE, with a quadratic term and a lag."""
+    def static(hold):
+        return hold + shift + quadratic * (hold - SINE_CENTRE) ** 2
+
+    holds = np.linspace(0.75, 1.35, 121)
+    table = step_table(lambda hold, step: static(hold) - hold + lag(hold, step))
+    return ideal_parameters(amplifier_hold_v=holds.tolist(), amplifier_out_v=static(holds).tolist(), **table)
+
+
+@pytest.mark.parametrize("quadratic", [0.01, 0.1])
+def test_amplifier_quadratic_term_gives_known_second_harmonic(quadratic):
+    print(f"amplifier with {quadratic} V/V^2 of curvature and no lag")
+    parameters = amplifier_parameters(quadratic)
+    centre = model.amplifier_centre(model.Chain(parameters), parameters)
+    assert centre == pytest.approx(SINE_CENTRE, abs=1e-6)
+    found = model.amplifier_hd2(parameters)
+    assert found == pytest.approx(20 * math.log10(quadratic * model.DISTORTION_AMPLITUDE / 2), abs=0.05)
+
+
+def test_amplifier_term_twice_as_large_reads_6_db_higher():
+    single = model.amplifier_hd2(amplifier_parameters(0.02))
+    double = model.amplifier_hd2(amplifier_parameters(0.04))
+    assert double - single == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+@pytest.mark.parametrize("change", [0.05, 0.2])
+def test_level_dependent_lag_gives_known_second_harmonic(change):
+    print(f"amplifier lagging 0.7 of each step, {change} more per volt of hold")
+    parameters = amplifier_parameters(lag=lambda hold, step: -(0.7 + change * (hold - SINE_CENTRE)) * step)
+    found = model.amplifier_hd2(parameters)
+
+    # hold steps by 2 A sin(d/2) cos(n d - d/2) with d = 2 pi / 100, so the
+    # lag's level term makes change A^2 sin(d/2) at twice the tone, and the
+    # fundamental falls by |1 - 0.7 (1 - exp(-j d))|
+    turn = 2 * math.pi * model.DISTORTION_HZ / model.CLOCK_HZ
+    amplitude = model.DISTORTION_AMPLITUDE
+    fundamental = amplitude * abs(1 - 0.7 * (1 - np.exp(-1j * turn)))
+    expected = 20 * math.log10(change * amplitude ** 2 * math.sin(turn / 2) / fundamental)
+    assert found == pytest.approx(expected, abs=0.05)
+
+    # a table without the level term misses it
+    flat = amplifier_parameters(lag=lambda hold, step: -0.7 * step)
+    assert model.amplifier_hd2(flat) < expected - 60
+
+
+def test_gate_charge_in_the_step_table_is_not_read_as_distortion():
+    print("step table with 1 mV of gate charge per 0.1 V squared at zero step")
+    parameters = amplifier_parameters(0.02, lag=lambda hold, step: 0.1 * (hold - SINE_CENTRE) ** 2 - 0.7 * step)
+    assert model.amplifier_hd2(parameters) == pytest.approx(20 * math.log10(0.02 * model.DISTORTION_AMPLITUDE / 2),
+                                                            abs=0.05)
+
+
+def test_amplifier_that_never_reaches_the_target_fails():
+    with pytest.raises(model.ParameterError, match="reaches"):
+        model.amplifier_hd2(amplifier_parameters(shift=0.5))
+
+
+def test_sine_outside_the_step_table_fails():
+    parameters = amplifier_parameters()
+    parameters["step_hold_v"] = (np.asarray(parameters["step_hold_v"]) + 0.3).tolist()
+    with pytest.raises(model.ParameterError, match="step_hold_v"):
+        model.amplifier_hd2(parameters)
+
+
+def test_folded_amplifier_curve_fails():
+    print("static curve that reaches the target at 0.8 V and at 1.0 V")
+    with pytest.raises(model.ParameterError, match="2 times"):
+        model.amplifier_hd2(amplifier_parameters(5.0))
+
+
+def test_garbled_amplifier_parameters_fail(tmp_path):
+    parameters = amplifier_parameters(0.02)
+    parameters["step_out_v"] = parameters["step_out_v"][:-1]
+    with pytest.raises(model.ParameterError, match="length"):
+        model.amplifier_hd2(model.load_parameters(write(tmp_path, parameters)))
