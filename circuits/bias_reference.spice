@@ -135,13 +135,20 @@ Ccw_sum sum vss 5f
 
 * vhold decoupling
 .subckt vhold_decoupling vhold vss
-XC1 vhold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit, seven keep 11.3 pF at the low cap corner
+XC1 vhold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit; fourteen keep the loop crossover, and with it the noise, where seven put it before the tail doubled
 XC2 vhold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 XC3 vhold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 XC4 vhold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 XC5 vhold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 XC6 vhold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 XC7 vhold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+XC8 vhold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+XC9 vhold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+XC10 vhold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+XC11 vhold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+XC12 vhold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+XC13 vhold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+XC14 vhold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 .ends vhold_decoupling
 
 * Top level

@@ -375,3 +375,51 @@ takes vhold at the level where the input switch opens, with the delay from the c
 (early_ps): 53.92 dB at tt (1.53 dB above the chain) and 49.74 dB against 48.06 dB at ss_cold.
 The rest comes from a second harmonic of vhold in the beat, twice what its static curve gives,
 which a vhold bench driven period by period would need; it is not built.
+
+## Output path HD2 followed the hold level
+Fed alone with a 1 MHz, 0.34 Vpp sine on hold, the output amplifier with its DAC gave an HD2 of
+-44.0, -48.3 and -51.0 dB at codes 96, 128 and 160 at ss_cold (`amplifier_distortion.sp`,
+schematic), and the closed loop's -3 dB point moved from 8.2 to 10.5 MHz over hold 0.73 to
+1.25 V. Copies of the amplifier run side by side named four causes. The degenerated tail mirror
+left the tail 0.23 V of compliance, so below a hold of about 0.9 V at ss_cold the tail ran in
+triode and carried 12 instead of 20 uA. With its body on ground, the input pair's gm moved with
+the body effect, 3.5 % over the range. Even at L = 8 the tail's own output conductance moved its
+current by 4 % over the tail node's 0.5 V swing. And the DAC, with 150 to 181 sources conducting
+near the top of the range, added a level-dependent load on inm. The DAC is now sign-magnitude
+(sources only above code 128, sinks only below, units switched off rather than dumped) with a
+100 mV level shift from 40 always-on units, so the trim lands near code 128. The input pair sits
+in an isolated p-well on the tail, and the tail is a cascoded copy of the bias current turned
+round into a wide diode. The loop now moves by 1 % over the hold range, and the HD2 at code 128 is
+-66 to -79 dB at every corner. Codes 96 and 160 still miss the -66 dB row (see the next entries).
+
+## An off DAC unit pushed 10 uA into inm at ff_hot
+The first sign-magnitude DAC switched its source units off with lvt switches. An off unit still
+drives its current into its switch, and at ff_hot the lvt switch let 10 uA of bit 6's 32 uA
+through with 50 mV across it (`amplifier_distortion.sp` and an operating point of the DAC alone,
+schematic). The output path's gain rose by 4.4 % and its HD2 was -58 dB at every code. An hvt
+switch stopped the leak but, with its threshold near 1 V, held the unit's drain in mid-range and
+put a kink into the transfer. The switches are now regular-threshold devices.
+
+## HD2 at codes 96 and 160 stays above -66 dB
+Three recorded attempts. Body tie, tail cascode and a wider first-stage load took ss_cold from
+-48.6 to -63.2 dB at code 96 and -58.6 dB at code 160, with the smallest triode margin 41 mV
+(the tail's lower device). Wider DAC units (W/L 0.75 for a Vdsat near 0.18 V instead of 0.33)
+and regular-threshold source switches moved the DAC's static curvature at code 160 and ss_hot
+only from -57.2 to -59.5 dB: the level shift and bit 5 carry 36 uA with 0.4 V across them at the
+top of that code's range, and their output conductance bends. A faster closed loop (15.5 MHz at
+tt, 2.0 pF Miller capacitor, 200 uA sink) took code 128 to -73 dB at tt. What is left at codes 96
+and 160 is static: the sources' and sinks' output conductance, and the sink switches, which
+cascode their units in one part of the swing and not in the other. A cascoded level shift needs
+about 0.15 V more than the 0.4 V that the ss corners leave at hold 1.25 V.
+
+## Phase margin of 55.5 degrees at code 255 with a faster loop
+A 1.8 pF Miller capacitor gave a 20.5 MHz closed loop at tt but 55.5 degrees at code 255 and
+ff_hot (`loop_gain.sp`), because the level shift adds 20 uA to the current that the DAC returns
+through Rf at full code, so the second stage keeps little of its 160 uA there. The sink now
+carries 200 uA and the capacitor is 2.0 pF: 68.2 degrees worst, 15.5 MHz at tt.
+
+## The sink filter slowed the DAC's start-up
+With 128 sink units of 1 by 8 um, the sink gate carried about 8 pF behind the 80 kohm gate
+filter, which would have kept out away from its level for several microseconds after power-up
+at code 0. The units are now 0.5 by 4 um, the same W/L at a quarter of the area: out is
+within 1 LSB 1.7 to 2.4 us after the supply step at code 0 (`startup.sp`, schematic).
