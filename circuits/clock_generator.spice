@@ -53,7 +53,7 @@ Xphi2 p2_c phi2 vdd vss logic_inverter units=8 $ M3 nmos gate about 25 fF
 * capacitor would track the resistor across the corners, because the kit's
 * slow corners take both high.
 Xrc_drive phi1 rc_in vdd vss logic_inverter units=2
-XRdelay rc_in rc vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRdelay rc_in rc vss sky130_fd_pr__res_high_po w=0.35 l=16.5 $ the ybuf dummy's gate on phi2e delays the rise, so the window regains it here
 XMdelay_cap vdd rc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ about 100 fF
 XMrc_reset rc phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ empties the RC while phi1 is high
 Xrc_sq rc rc_sq vdd vss logic_inverter units=4
