@@ -162,6 +162,20 @@ echo "clock_power_uw = $&clock_power_uw"
 echo "cal_settle_mv = $&cal_settle_mv"
 set window = "$&phi2e_high_ns"
 
+* Print the room on each edge against its row
+let room_phi1e_early_ps = early_ps - 100
+let room_phi2e_delay_ps = (phi2e_delay_ns - 1)*1000
+let room_phi2e_early_ps = phi2e_early_ps - 100
+let room_phi2e_high_ps = (phi2e_high_ns - 4)*1000
+let room_gap_ps = (gap_ns - 0.3)*1000
+let room_cal_settle_mv = 0.5 - cal_settle_mv
+echo "room_phi1e_early_ps = $&room_phi1e_early_ps"
+echo "room_phi2e_delay_ps = $&room_phi2e_delay_ps"
+echo "room_phi2e_early_ps = $&room_phi2e_early_ps"
+echo "room_phi2e_high_ps = $&room_phi2e_high_ps"
+echo "room_gap_ps = $&room_gap_ps"
+echo "room_cal_settle_mv = $&room_cal_settle_mv"
+
 * Sweep the gate level over the amplifier window
 * Two operating points bring ybuf to each level, then the -3 dB frequency of
 * the plate-to-hold response gives the time constant.
@@ -204,5 +218,7 @@ let settling_ratio = $window / tau_c2_ns
 echo "tau_c2_ns = $&tau_c2_ns"
 echo "worst_level_v = $&worst_level_v"
 echo "settling_ratio = $&settling_ratio"
+let room_window_ps = ($window - 5*tau_c2_ns)*1000
+echo "room_window_ps = $&room_window_ps"
 .endc
 .end
