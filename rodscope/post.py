@@ -38,13 +38,31 @@ def beat(folder, start=RECORD_START):
     figures = {"sfdr_db": found["sfdr_db"], "gain": found["gain"], "worst_spur_bin": found["worst_bin"]}
 
     # limiting stage along the path, each node read at its own phase
-    starts = node_starts(waves["time"], waves[clocks["phi1"]], waves[clocks["phi2e"]], start - CLOCK_PERIOD)
-    for node, trace in nodes.items():
-        record = measure.beat(waves["time"], waves[trace], starts[node], CLOCK_PERIOD, RECORD_COUNT, TONE_AMPLITUDE)
+    traces = {node: waves[trace] for node, trace in nodes.items()}
+    figures.update(stage_figures(waves["time"], waves[clocks["phi1"]], waves[clocks["phi2e"]], traces,
+                                 start - CLOCK_PERIOD))
+    return figures
+
+
+def stage_figures(time, phi1, phi2e, traces, after):
+    """SFDR of each node read where it is valid, and what C2's hold loses against ybuf."""
+    missing = [node for node in ("ybuf", "hold") if node not in traces]
+    if missing:
+        raise measure.MeasurementError(f"no trace of {', '.join(missing)}, so C2's shortfall cannot be read")
+    starts = node_starts(time, phi1, phi2e, after)
+    figures = {}
+    for node, wave in traces.items():
+        record = measure.beat(time, wave, starts[node], CLOCK_PERIOD, RECORD_COUNT, TONE_AMPLITUDE)
         figures[f"sfdr_{node}_db"] = record["sfdr_db"]
         print(f"{node} read at {(starts[node] % CLOCK_PERIOD) * 1e9:.2f} ns: SFDR {record['sfdr_db']:.2f} dB",
               file=sys.stderr)
+    figures["hold_shortfall_db"] = shortfall(figures)
     return figures
+
+
+def shortfall(figures):
+    """SFDR that C2's held value loses against ybuf at the end of the phi2e window."""
+    return figures["sfdr_ybuf_db"] - figures["sfdr_hold_db"]
 
 
 def track_bandwidths(folder):
@@ -107,6 +125,7 @@ def hold_chain(folder):
         figures[f"sfdr_{node}_db"] = found["sfdr_db"]
         print(f"{node} read at {(starts[node] % CLOCK_PERIOD) * 1e9:.2f} ns: SFDR {found['sfdr_db']:.2f} dB, "
               f"amplitude {found['amplitude'] * 1e3:.1f} mV, worst bin {found['worst_bin']}", file=sys.stderr)
+    figures["hold_shortfall_db"] = shortfall(figures)
     figures["out_phase_ns"] = (starts["out"] % CLOCK_PERIOD) * 1e9
 
     # scan the output's reading phase over one period
