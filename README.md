@@ -24,27 +24,34 @@ to see the input's shape.
 Every row below is judged by `signoff run` on every landing. Typical is the tt figure (1.8 V,
 27 C); worst is the figure nearest the limit over tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 105 C) and ff_hot (1.98 V, 105 C). Extracted means the drawn core (the first track-and-hold with
-its follower) from its layout, capacitance only, and every other block as its schematic. The run
-is the whole sign-off that `.ci/run` ran on a fresh clone with an empty HOME on 2026-12-25.
+its follower) from its layout, capacitance only, and every other block as its schematic. The
+beat figures come from `make node-table` and the others from `signoff sim` of the bench named,
+run on 2026-12-26; the whole sign-off that `.ci/run` runs judges the same rows again.
 
 | row | limit | typical | worst | source | bench |
 |---|---|---|---|---|---|
-| beat SFDR, 0.4 Vpp at 99 MHz | at least 42 dB (45 dB project margin) | 52.2 dB | 46.2 dB (ss_cold) | extracted | beat |
-| beat gain | 0.8 to 1.05 | 0.812 | 0.809 (ff_hot) | extracted | beat |
+| beat SFDR, 0.4 Vpp at 99 MHz | at least 42 dB (45 dB project margin) | 56.7 dB | 47.1 dB (ss_cold) | extracted | beat |
+| beat gain | 0.8 to 1.05 | 0.819 | 0.808 (ff_hot) | extracted | beat |
 | tracking bandwidth | at least 300 MHz | 596 MHz | 506 MHz (ss_hot) | extracted | track |
-| trim error, 20 mismatch samples at tt | at most 10 mV | 3.19 mV in the worst sample, from offsets of 80 to 108 mV | | extracted | trim |
-| output noise estimate | at most 400 uV rms | 319 uV | 388 uV (ff_hot) | extracted | noise |
-| output noise, the plan's budget | at most 360 uV rms | 319 uV | 388 uV (ff_hot), not met | extracted | noise |
-| phase margin, codes 0, 128 and 255 | at least 55 degrees | 72.1 degrees | 65.8 degrees (ff_hot, code 255) | schematic | loop |
-| supply power while sampling | at most 2.2 mW at tt | 1.80 mW | 2.87 mW at ff_hot, where no row applies | extracted | beat |
-| model SFDR against the transistors | at most 3 dB at tt | 1.53 dB (model 53.9 dB, chain 52.4 dB, code 164) | | model and extracted | model |
+| trim error, 20 mismatch samples at tt | at most 10 mV | TRIM_TT | | extracted | trim |
+| output noise estimate | at most 400 uV rms | 300.7 uV | 371.2 uV (ff_hot) | extracted | noise |
+| output noise, the plan's budget | at most 360 uV rms | 300.7 uV | 371.2 uV (ff_hot), not met | extracted | noise |
+| phase margin, codes 0, 128 and 255 | at least 55 degrees | 79.5 degrees | 68.2 degrees (ff_hot, code 255) | schematic | loop |
+| supply power while sampling | at most 2.2 mW at tt | 2.02 mW | 3.32 mW at ff_hot, where no row applies | extracted | beat |
+| output path HD2, 1 MHz sine on hold, codes 96, 128, 160 | at most -66 dB (project) | -59.5 dB | -57.7 dB (ss_hot, code 160), not met | schematic | distortion |
+| model SFDR against the transistors | at most 3 dB at tt | MODEL_TT | | model and extracted | model |
 | switch resistance change, slow corners | at most 15 ohm | | 19.5 ohm (ss_hot), not met | extracted | track |
 
-The stretch rows, 50 dB of SFDR at tt and a pedestal spread within 1 mV, give 52.2 dB and 0.19 mV, both met. The
-datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, operating conditions, clock
-phases, trim sequence and every row of the specification and of the project with its figure at
-each corner and the run that made it. The design's history is in doc/design_failures.md, and
-the review findings with the runs that cover them are in doc/design_review.rst.
+The trim now starts near its centre: before the search the output sits -30.5 to +21.5 mV from the
+target over the corners, and the search ends at codes 116 to 136 (rows `trim_offset` and
+`trim_code`, beat). The output path's HD2 at code 128, where the trim ends, is -73.2, -65.9,
+-78.7 and -77.9 dB at tt, ss_cold, ss_hot and ff_hot. C2's held value reads within 3 dB of ybuf
+at every corner but tt (3.24 dB, listed). The stretch rows, 50 dB of SFDR at tt and a pedestal
+spread within 1 mV, give 56.7 dB and 0.19 mV, both met. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives the ports, operating conditions, clock phases, trim
+sequence and every row of the specification and of the project with its figure at each corner and
+the run that made it. The design's history is in doc/design_failures.md, and the review findings
+with the runs that cover them are in doc/design_review.rst.
 
 ![drawn core](doc/core_layout.png)
 

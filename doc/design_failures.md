@@ -423,3 +423,46 @@ With 128 sink units of 1 by 8 um, the sink gate carried about 8 pF behind the 80
 filter, which would have kept out away from its level for several microseconds after power-up
 at code 0. The units are now 0.5 by 4 um, the same W/L at a quarter of the area: out is
 within 1 LSB 1.7 to 2.4 us after the supply step at code 0 (`startup.sp`, schematic).
+
+## Out stayed 7 dB below C2's held value at ss_cold
+With the output path's HD2 at code 128 near -66 dB and C2's held value at 54.7 dB, the beat at
+ss_cold still read 47.2 dB at out (`beat.sp`, core extracted). Hold's own waveform, taken from
+the beat and fed to the amplifier alone, gave 46.2 dB and a gain of 0.807, while a clean
+staircase of the same held values gave 50.0 dB and 0.816. The amplifier's closed loop, near
+10 MHz there, averages hold over more than one clock period, so it also reads the phi2e window,
+in which hold first dips towards ybuf (still recovering from the track phase, in which y sits on
+ground) and then settles through the gate's level-dependent resistance. That content is
+nonlinear in the level. The old amplifier hid it behind its own static bend, and the DAC's
+output conductance had added about 1.5 % of gain. Not repaired: the window's content would have
+to shrink (ybuf settled before phi2e rises, or a gate whose resistance does not follow the level),
+and the clock edges have no room to move at ss_cold.
+
+## Beat gain fell to 0.798 with the new output path
+The averaging of the window phase costs the beat about 1 % of gain against C2's held value, and
+the old DAC's output conductance no longer makes it up, so the function row read 0.798 at ss_hot
+and ff_hot. The vhold amplifier's tail was doubled to 320 uA, which halves vhold's following of
+the beat, and its decoupling was doubled with it to keep the loop's crossover, and so its noise,
+where it was: gain 0.807 to 0.819 (`beat.sp`, core extracted), vhold noise at ff_hot 187 uV
+(from 209), vhold settling 488 ns at ss_cold against the row's 500 ns, power 2.02 mW at tt.
+
+## C2 kept the kick of its own closing edge
+The kick was not channel charge left after the gate turned off. While the 48 um pmos still
+conducts, the rise of phi2e_b couples through its gate (16.8 um2 against the nmos's 3 um2) onto
+ybuf and C2 together, by 32 to 87 mV over the levels at ff_hot, and C2 keeps it. On the sampler
+chain at ff_hot (`hold_chain.sp`, core extracted) hold read 42.4 dB against ybuf's 54.5 dB.
+Variants tried there: no dummies at all 49.2 dB, full-size dummies on hold 42.4 dB, half-size
+dummies of both devices on ybuf 55.6 dB, a 12 um pmos dummy on ybuf 49.9 dB, a standard-threshold
+gate pmos 55.6 dB (but a 7.07 ns time constant into C2 at ss_cold). A 24 um pmos dummy on ybuf,
+clocked by phi2e and drawn on the gate's ybuf diffusion, gives 56.5 dB and is kept.
+
+## The ybuf dummy cost window time
+The dummy's gate on phi2e slowed its rise and its junction raised the time constant into C2 at
+ss_cold from 0.857 to 0.869 ns, which gave a settling ratio of 4.98 against the row's 5
+(`clocks.sp`). Sharing the gate's diffusion and a phi2e delay resistor of l = 16.5 instead of 17
+give 5.04. A shorter resistor (l = 15.5, ratio 5.10) opened the window earlier, while ybuf was
+still 100 to 127 mV short of its level, and the beat at ss_cold fell by 1.3 dB.
+
+## Gain from a smaller hold dummy, rejected
+A 22 um pmos dummy on hold lifted the gain at ff_hot to 0.808, but the closing error's second
+harmonic rose from -83 to -71 dBc at ss_hot and from -63 to -58 dBc at ss_cold. The dummy stays
+at 24 um. The gain of 0.81 before this repair partly came from the kick itself.
