@@ -85,8 +85,10 @@ Work on one bench at one corner with `signoff sim signoff/rodscope.toml BENCH --
 | trim | the trim with the input held at vcal |
 | track, pedestal, noise, clocks | the first track-and-hold, its follower and C2 with their neighbours |
 | loop | the output amplifier's loop at trim codes 0, 128 and 255, and the DAC reference loop |
+| distortion | the output amplifier with its DAC fed a 1 MHz sine on hold at codes 96, 128 and 160: second harmonic, closed loop at the ends of the hold range, each device's triode margin |
 | jitter | the sampling edge's jitter from .noise of the phi1e chain, and its noise at out |
-| vhold, startup, comparator, dac, trim_logic | the other blocks |
+| startup | the bias reference from a slow ramp, and vhold and the DAC at codes 0 and 255 after a 100 ns supply step |
+| vhold, comparator, dac, trim_logic | the other blocks |
 | model | the error-and-noise model from block benches at the corner, and at tt the transistor chain held at one code and one code either side |
 | model_alone | the model without the transistor beats, for its row at every corner |
 | logic | the trim logic's testbench and reset test in Icarus (no corners) |
@@ -105,8 +107,13 @@ plots under doc/plots from a sign-off run's folders and the model records.
 
 `signoff/pending` holds every figure not met and every part of the specification not built yet,
 and CI prints it. Not met, each with its recorded attempts: the slow-corner switch resistance
-row (19.5 ohm at ss_hot, `track_bandwidth.sp`), the plan's noise budget (388 uV at ff_hot against
-360 uV, `noise.sp`), the switch resistance at the crossing of slow devices with low passives
-(16.2 ohm, `make crossings`), CI's budget of 100 CPU-minutes (117.6 in the last run) and the
-model's goal of 2 dB against the beat at every corner (+3.5 dB at ss_cold, `make model-table`).
-Not built yet: the drawn output path (output_core and its configuration) and the fully differential mode.
+row (19.5 ohm at ss_hot, `track_bandwidth.sp`), the plan's noise budget (371.2 uV at ff_hot
+against 360 uV, `noise.sp`), the output path's HD2 at codes 96 and 160 (-57.7 dB at ss_hot
+against -66 dB, `amplifier_distortion.sp`), C2's held value against ybuf at tt (3.24 dB against
+3 dB, `beat.sp`), the switch resistance at the crossing of slow devices with low passives
+(16.2 ohm, `make crossings`) and the model's goal of 2 dB against the beat at every corner
+(`make model-table`). Two goals of the last review are not reached and are listed too: the beat
+at its worst corner (47.1 dB at ss_cold against 50 dB), where out sits 7 dB below C2's held value
+because the amplifier also reads the phi2e window, and so the sfdr_margin row stays at 45 dB.
+Not built yet: the drawn output path (output_core and its configuration) and the fully
+differential mode.
