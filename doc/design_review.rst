@@ -623,3 +623,79 @@ degenerated, 17 uV of output noise at ff_hot; the degeneration took back more th
 (Design failures, "Output noise of 411 uV after the phase margin repair"). The clock generator
 and the trim logic's boundary were rebuilt from the project's own gates on the way, which halved
 the chain's simulation time.
+
+Review after the repairs
+------------------------
+
+The repaired chain was run on a clean clone and read again at its worst corner. The four findings,
+H1 to H4, and the runs that cover them are below. Beat figures come from ``make node-table``
+(the drawn core extracted, every other block as its schematic); the output path's figures come
+from ``amplifier_distortion.sp`` and ``loop_gain.sp`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Fed alone with a 1 MHz, 0.34 Vpp sine on hold at ss_cold, the amplifier with its DAC gave
+       an HD2 of -48.6 dB, and its closed loop moved from 8.4 to 10.5 MHz over hold 0.75 to
+       1.20 V. At code 173 the DAC's 150 to 181 conducting sources bent the static transfer to
+       -56 dB, and the untrimmed chain sat 65 to 132 mV above the target.
+     - weakens sfdr
+     - A sign-magnitude DAC (sources above code 128, sinks below, units switched off through
+       regular-threshold switches) with a 100 mV level shift, so the trim ends near code 128.
+       The input pair sits in an isolated p-well on its tail, the tail is a cascoded copy of the
+       bias current, the first-stage load is wider, and a 2.0 pF Miller capacitor with a 200 uA
+       sink gives a 15.5 MHz closed loop at tt.
+     - ``amplifier_distortion.sp`` at every corner (row ``output_hd2``, -66 dB): HD2 at code 128
+       -73.2 (tt), -65.9 (ss_cold), -78.7 (ss_hot) and -77.9 dB (ff_hot); codes 96 and 160 miss,
+       -57.7 dB worst (ss_hot, code 160), listed in ``signoff/pending`` with three attempts. The
+       loop's -3 dB point moves by 1 % over hold 0.73 to 1.25 V at ss_cold (9.37 to 9.46 MHz),
+       the smallest triode margin is 41 mV (the tail's lower device, whose drain the cascode
+       holds still). Rows ``trim_offset`` and ``trim_code`` (beat, every corner) and their
+       mismatch twins (trim, 20 samples at tt); ``phase_margin`` 68.2 degrees worst (ff_hot,
+       code 255); noise 371.2 uV at ff_hot (from 387.9).
+   * - H2
+     - In the beat at ff_hot, ybuf rose 80 mV as phi2e_b rose, and C2 kept a level-dependent
+       part of it: hold read 42.5 dB at ff_hot and 48.9 dB at ss_hot against ybuf's 56.1 and
+       59.7 dB.
+     - weakens sfdr
+     - A pmos dummy on ybuf, clocked by phi2e, takes back the gate pmos's charge at the same
+       edge; the hold-side pmos dummy is a little under half the gate pmos; the phi2e delay
+       resistor is shorter. The clock bench prints the room on each edge against its row.
+     - Row ``hold_kick`` (beat, every corner): C2's held value within 3 dB of ybuf's SFDR,
+       1.16 dB (ss_cold), 2.72 dB (ss_hot) and -1.28 dB (ff_hot), but 3.24 dB at tt, listed in
+       ``signoff/pending`` (``make node-table``). At ff_hot hold reads 56.1 dB (from 42.5). Clock
+       rows at every corner (``clocks.sp``), with the room printed: 31 ps of window room at
+       ss_cold, 24 ps of room on phi2e's early fall at ff_hot.
+   * - H3
+     - The same CI took 117.6 CPU-minutes on one machine and about twice that on another, so a
+       CPU budget taken on one machine did not hold on the next.
+     - blocks landing
+     - CI is budgeted in wall time on 8 cores (aims at 30 minutes, at most 60), and ``.ci/run``
+       prints its wall and CPU time.
+     - The times printed by ``.ci/run`` at every landing.
+   * - H4
+     - After a supply step the DAC reference's 5 uA tail slewed about 13 pF of source gates for
+       1.5 to 1.8 us, and a search started at 0.5 us ended at code 255.
+     - blocks trim after a real power-up
+     - A pull-down on the source gate, driven by an inverter on vtarget from the sense node,
+       acts while sense is below about 0.5 V. The datasheet states a wait of 3 us from a valid
+       supply to rst_n.
+     - ``startup.sp`` holds the DAC with its reference and the amplifier at codes 0 and 255 from a
+       100 ns supply step; row ``dac_settling`` (3000 ns): 1666 ns at tt, 2411 ns worst
+       (ss_hot).
+
+The beat after these repairs (``make node-table``, core extracted) reads 56.7 dB at tt, 47.1 dB
+at ss_cold, 57.3 dB at ss_hot and 58.4 dB at ff_hot, with gains of 0.808 to 0.821. The last
+review's goal of 50 dB at the worst corner is not reached: at ss_cold out sits 7 dB below C2's
+held value, because the amplifier averages hold over more than a clock period and so reads the
+phi2e window's level-dependent content (Design failures, "Out stayed 7 dB below C2's held value
+at ss_cold"). The sfdr_margin row stays at 45 dB. The repairs cost 0.22 mW at tt (2.02 mW in
+all): the vhold tail's doubling about 0.29 mW and the sink's 40 uA 0.07 mW, less about 0.3 mW
+that the DAC no longer dumps.
