@@ -697,5 +697,5 @@ review's goal of 50 dB at the worst corner is not reached: at ss_cold out sits 7
 held value, because the amplifier averages hold over more than a clock period and so reads the
 phi2e window's level-dependent content (Design failures, "Out stayed 7 dB below C2's held value
 at ss_cold"). The sfdr_margin row stays at 45 dB. The repairs cost 0.22 mW at tt (2.02 mW in
-all): the vhold tail's doubling about 0.29 mW and the sink's 40 uA 0.07 mW, less about 0.3 mW
-that the DAC no longer dumps.
+all): the vhold tail's doubling about 0.29 mW, the sink's 40 uA 0.07 mW and the amplifier's tail
+branches 0.04 mW, less about 0.19 mW that the DAC's sources no longer dump.
