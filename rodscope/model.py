@@ -32,7 +32,7 @@ EXTRAPOLATION = 0.1
 # parameters that every corner's file must hold
 PARAMETERS = {
     "corner": str, "temperature_c": float,
-    "levels_v": list, "plate_v": list, "vhold_v": list, "ybuf_v": list, "hold_v": list,
+    "levels_v": list, "plate_v": list, "vhold_v": list, "ybuf_v": list, "hold_v": list, "window_mean_v": list,
     "track_levels_v": list, "track_bandwidth_hz": list, "track_time_s": float, "input_open_s": float,
     "settle_levels_v": list, "settle_tau_s": list, "window_s": float,
     "amplifier_hold_v": list, "amplifier_out_v": list, "code": int, "untrimmed_offset_v": float, "lsb_v": float,
@@ -51,6 +51,7 @@ TERMS = {
     "output_sampler": "level",
     "vhold": "level",
     "amplifier": "level",
+    "window_content": "level",
     "switch_resistance": "rate",
     "output_settling": "rate",
     "amplifier_settling": "rate",
@@ -86,6 +87,7 @@ def load_parameters(path):
                                                         for item in value)):
             raise ParameterError(f"{path}: parameter {name} needs at least three finite numbers")
     pairs = (("levels_v", "plate_v"), ("levels_v", "vhold_v"), ("levels_v", "ybuf_v"), ("levels_v", "hold_v"),
+             ("levels_v", "window_mean_v"),
              ("track_levels_v", "track_bandwidth_hz"), ("settle_levels_v", "settle_tau_s"),
              ("amplifier_hold_v", "amplifier_out_v"), ("step_hold_v", "step_size_v"), ("step_hold_v", "step_out_v"))
     for first, second in pairs:
@@ -195,6 +197,11 @@ class Chain:
         self.settle_tau = Curve(np.asarray(p["settle_levels_v"]), settle_tau, degree=2)
         self.window = p["window_s"]
 
+        # hold's mean shift over the period from what happens inside the window
+        hold = np.asarray(p["hold_v"])
+        content = window_content(p["ybuf_v"], hold, p["window_mean_v"], self.settle_tau(p["ybuf_v"]), self.window)
+        self.window_content = Curve(hold, content, straight="window_content" in straight)
+
         # amplifier at its code, once the code is known: static curve, and its
         # read at the beat's phase from the step bench
         self.amplifier = self.lag = None
@@ -251,13 +258,16 @@ class Chain:
         return window, hold
 
     def read(self, window, hold):
-        """Output at the beat's phase: the static curve at hold plus the lag.
+        """Output at the beat's phase: the static curve at hold, the lag and the window's content.
 
         The lag is read from the step bench at this hold level and this
         period's window step, which holds C2's gate charge as it arrives.
+        The step bench's ybuf is flat in the window, so what the real ybuf
+        does there reaches out as the window content, through the static
+        slope, because the amplifier averages hold over about one period.
         """
         steps = np.diff(window, prepend=window[-1])
-        return self.amplifier(hold) + self.lag(hold, steps)
+        return self.amplifier(hold) + self.lag(hold, steps) + self.amplifier.slope(hold) * self.window_content(hold)
 
     def pulse_response(self, level, count):
         """Out's reading in each period after a sample frozen on hold, per volt.
@@ -308,6 +318,22 @@ class Chain:
         return self.read(window, hold)
 
 
+def window_content(ybuf, hold, window_mean, settle_tau, window):
+    """Hold's mean over a clock period less the step bench's, at each held level.
+
+    The pedestal bench gives hold's mean over the phi2e window, where hold
+    follows ybuf as ybuf recovers from the track phase and y settles after
+    vhold's kick. The step bench's hold in the same window settles from
+    the held level to ybuf's flat level (the held level less the gate
+    charge) with the window's time constant, so that part is taken off.
+    """
+    ybuf, hold, window_mean, settle_tau = (np.asarray(values, dtype=float)
+                                           for values in (ybuf, hold, window_mean, settle_tau))
+    charge = hold - ybuf
+    step_bench = ybuf + charge * settle_tau / window * (1 - np.exp(-window / settle_tau))
+    return (window_mean - step_bench) * window * CLOCK_HZ
+
+
 def amplifier_centre(chain, parameters):
     """Hold level where the amplifier's static curve puts out the trim target."""
     swept = np.asarray(parameters["amplifier_hold_v"], dtype=float)
@@ -352,7 +378,8 @@ def amplifier_hd2(parameters):
     if largest > table * (1 + EXTRAPOLATION):
         raise ParameterError(f"the sine steps {largest * 1e3:.1f} mV a period, the step table "
                              f"{table * 1e3:.1f} mV at most")
-    out = chain.read(hold, hold) - chain.lag(hold, np.zeros_like(hold))
+    steps = np.diff(hold, prepend=hold[-1])
+    out = chain.amplifier(hold) + chain.lag(hold, steps) - chain.lag(hold, np.zeros_like(hold))
     return float(measure.harmonic(out, 2))
 
 

@@ -110,14 +110,39 @@ def figure(text, name, where):
     return found[name]
 
 
-def first_stage(text):
-    """Nine held levels of the first track-and-hold, follower and C2."""
+def pedestal_deck(folder, header, netlist):
+    """The pedestal deck, also printing hold's mean over each level's last phi2e window."""
+    path = deck("pedestal.sp", folder, header, netlist)
+    window = "\n".join([
+        "  let window_mean = -1",
+        "  meas tran window_open when v(phi2e)=0.9 rise=4",
+        "  meas tran window_mean avg v(hold) from=window_open to=sample_time",
+        "  let window_length = sample_time - window_open",
+        "  echo \"window $&level mean $&window_mean length $&window_length\""])
+    text, count = re.subn(r"^(  meas tran held_hold find v\(hold\) at=\$&closed_time)$",
+                          lambda match: match.group(1) + "\n" + window, path.read_text(), flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError("pedestal.sp: no single reading of held_hold")
+    path.write_text(text)
+    return path
+
+
+def first_stage(text, window):
+    """Nine held levels of the first track-and-hold, follower and C2, and hold's mean over the window."""
     pattern = (rf"^level {NUMBER} y {NUMBER} vhold {NUMBER} ybuf {NUMBER} hold {NUMBER} lowest {NUMBER}\s*$")
     rows = np.array(re.findall(pattern, text, re.MULTILINE), dtype=float)
     if rows.shape != (9, 6):
         raise BenchError(f"pedestal: {len(rows)} of 9 level lines")
+    means = np.array(re.findall(rf"^window {NUMBER} mean {NUMBER} length {NUMBER}\s*$", text, re.MULTILINE),
+                     dtype=float)
+    if means.shape != (9, 3) or not np.allclose(means[:, 0], rows[:, 0]):
+        raise BenchError(f"pedestal: {len(means)} of 9 window lines")
+
+    # a failed meas leaves -1 or the last level's figures, so check each mean is fresh and the window its own
+    if np.any(means[:, 1] <= 0) or len(set(means[:, 1])) != 9 or np.any(np.abs(means[:, 2] - window) > 0.2e-9):
+        raise BenchError(f"pedestal: window means {means[:, 1].tolist()} over {means[:, 2].tolist()} s")
     return {"levels_v": rows[:, 0], "plate_v": rows[:, 1], "vhold_v": rows[:, 2], "ybuf_v": rows[:, 3],
-            "hold_v": rows[:, 4]}
+            "hold_v": rows[:, 4], "window_mean_v": means[:, 1]}
 
 
 def clocks(text):
@@ -273,7 +298,7 @@ def main(compare=True):
         requested = requested_code()
         with ThreadPoolExecutor(WORKERS) as pool:
             # run the block benches, the trim's own decks first
-            jobs = {"pedestal": pool.submit(simulate, deck("pedestal.sp", folder / "pedestal", header, netlist))}
+            jobs = {"pedestal": pool.submit(simulate, pedestal_deck(folder / "pedestal", header, netlist))}
             ends = {code: pool.submit(simulate, deck("amplifier_transfer.sp", folder / f"amplifier_{code}",
                                                      header, netlist, {"code": code}))
                     for code in (0, trim.MID_CODE, trim.CODES - 1)}
@@ -282,8 +307,8 @@ def main(compare=True):
             capacitors = pool.submit(capacitances, folder / "capacitors", header, capacitor_units(netlist)).result()
             parameters = {"corner": corner, "temperature_c": float(os.environ.get("SIGNOFF_TEMP", "nan")),
                           "clock_jitter_s": CLOCK_JITTER_S, **capacitors}
-            parameters.update(first_stage(jobs["pedestal"].result()))
             parameters.update(clocks(jobs["clocks"].result()))
+            parameters.update(first_stage(jobs["pedestal"].result(), parameters["window_s"]))
             jobs["track"].result()
             parameters.update(tracking(folder / "track"))
             for future in ends.values():

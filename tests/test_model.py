@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from rodscope import model
+from rodscope import model, model_bench
 
 GAIN = 0.9
 CENTRE = 0.35
@@ -28,6 +28,7 @@ def ideal_parameters(**changes):
         "corner": "ideal", "temperature_c": 27.0,
         "levels_v": levels.tolist(), "plate_v": (plate + 0.8).tolist(), "vhold_v": [0.8] * 9,
         "ybuf_v": (plate + 0.8 + 0.6).tolist(), "hold_v": (plate + 0.8 + 0.6).tolist(),
+        "window_mean_v": (plate + 0.8 + 0.6).tolist(),
         "track_levels_v": [0.15, 0.25, 0.35, 0.45, 0.55], "track_bandwidth_hz": [1e12] * 5, "track_time_s": 3e-9,
         "input_open_s": 0.4e-9,
         "settle_levels_v": [0.9, 1.0, 1.1, 1.2, 1.3], "settle_tau_s": [1e-12] * 5, "window_s": 4e-9,
@@ -218,7 +219,11 @@ def charged_parameters(slope=0.0, **changes):
     """Window of one time constant, and a gate charge of CHARGE at 1 V that grows by slope per volt."""
     parameters = ideal_parameters(settle_tau_s=[SETTLE] * 5, window_s=WINDOW, **changes)
     ybuf = np.asarray(parameters["ybuf_v"])
-    parameters["hold_v"] = (ybuf + CHARGE + slope * (ybuf - 1.0)).tolist()
+    charge = CHARGE + slope * (ybuf - 1.0)
+    parameters["hold_v"] = (ybuf + charge).tolist()
+
+    # hold in the window settles from the held level to ybuf, as in the step bench
+    parameters["window_mean_v"] = (ybuf + charge * SETTLE / WINDOW * (1 - math.exp(-WINDOW / SETTLE))).tolist()
     return parameters
 
 
@@ -295,6 +300,36 @@ def test_amplifier_read_of_the_window_and_the_charge(tau):
     for wrong in (whole, double):
         chain = model.Chain(charged_parameters(**wrong))
         assert np.max(np.abs(chain.read(window, hold)[100:] - expected)) > 150e-6
+
+
+def window_below(ybuf):
+    """Hold's mean shortfall against ybuf in the window: 4 mV at 1.0 V, bending with the level."""
+    return 4e-3 - 10e-3 * (ybuf - 1.0) + 50e-3 * (ybuf - 1.0) ** 2
+
+
+def test_window_content_reaches_out_as_a_period_mean():
+    print("hold sits 2 to 4 mV under ybuf in the window, on a 2 mV gate charge")
+    parameters = charged_parameters()
+    hold = np.asarray(parameters["hold_v"])
+    ybuf = np.asarray(parameters["ybuf_v"])
+    parameters["window_mean_v"] = (np.asarray(parameters["window_mean_v"]) - window_below(ybuf)).tolist()
+    chain = model.Chain(parameters)
+
+    # the step bench's own settling from the charged hold is not counted again
+    found = model.window_content(ybuf, hold, parameters["window_mean_v"], [SETTLE] * 9, WINDOW)
+    assert found == pytest.approx(-window_below(ybuf) * WINDOW * model.CLOCK_HZ, abs=1e-9)
+
+    # the unit-gain amplifier reads the period's mean on top of hold
+    levels = np.array([1.0, 1.2])
+    expected = -window_below(levels - CHARGE) * WINDOW * model.CLOCK_HZ
+    assert chain.read(levels, levels) - chain.lag(levels, np.zeros(2)) - levels == pytest.approx(expected, abs=1e-7)
+
+    # the content's bend makes a spur that its straight line does not
+    others = [term for term in model.TERMS if term != "window_content"]
+    bent = model.spur_db(model.beat_record(parameters, straight=others))
+    straight = model.spur_db(model.beat_record(parameters, straight=list(model.TERMS)))
+    print(f"window content alone {bent:.1f} dB, straight {straight:.1f} dB")
+    assert bent > straight + 20
 
 
 # parameter files
@@ -437,3 +472,35 @@ def test_garbled_amplifier_parameters_fail(tmp_path):
     parameters["step_out_v"] = parameters["step_out_v"][:-1]
     with pytest.raises(model.ParameterError, match="length"):
         model.amplifier_hd2(model.load_parameters(write(tmp_path, parameters)))
+
+
+# pedestal bench lines
+def pedestal_lines(means, length=4.6e-9):
+    lines = []
+    for index, mean in enumerate(means):
+        level = 0.15 + 0.05 * index
+        lines.append(f"window {level:g} mean {mean:g} length {length:g}")
+        lines.append(f"level {level:g} y 0.5 vhold 0.85 ybuf {mean + 1e-3:g} hold {mean + 1.3e-3:g} lowest -0.18")
+    return "\n".join(lines)
+
+
+def test_pedestal_window_means_are_read():
+    print("nine window means from the pedestal deck")
+    means = 1.15 - 0.04 * np.arange(9)
+    found = model_bench.first_stage(pedestal_lines(means), 4.6e-9)
+    assert found["window_mean_v"] == pytest.approx(means)
+
+
+@pytest.mark.parametrize("broken", ["stale", "failed", "window"])
+def test_pedestal_window_mean_that_is_not_fresh_fails(broken):
+    print(f"pedestal deck with a {broken} window mean")
+    means = 1.15 - 0.04 * np.arange(9)
+    length = 4.6e-9
+    if broken == "stale":
+        means[4] = means[3]
+    elif broken == "failed":
+        means[4] = -1
+    else:
+        length = 3.6e-9
+    with pytest.raises(model_bench.BenchError):
+        model_bench.first_stage(pedestal_lines(means, length), 4.6e-9)
