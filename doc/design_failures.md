@@ -466,3 +466,16 @@ still 100 to 127 mV short of its level, and the beat at ss_cold fell by 1.3 dB.
 A 22 um pmos dummy on hold lifted the gain at ff_hot to 0.808, but the closing error's second
 harmonic rose from -83 to -71 dBc at ss_hot and from -63 to -58 dBc at ss_cold. The dummy stays
 at 24 um. The gain of 0.81 before this repair partly came from the kick itself.
+
+## Model 9 dB above the transistors after the output path's repair
+With the amplifier's static bend gone, the model read 62.2 dB at tt against 53.1 dB for the
+transistor chain held at code 123 (model bench, core extracted), 9.0 dB apart against the
+model_agreement row's 3 dB. Before the repair both had been set by that bend. The missing part was
+what hold does inside the phi2e window: it follows ybuf while ybuf recovers from the track phase
+and y settles after vhold's kick, and the amplifier, which averages hold over about a period,
+passes it to out. The step bench drives ybuf flat in the window and shows none of it. The model
+bench now also reads hold's mean over the window at the pedestal deck's nine levels, and the
+model reads it out through the amplifier's static slope as the term window_content: 56.91 dB
+against 54.89 dB at code 126 (2.03 dB). The model's first stage still reads better than the
+transistors' y (63.9 against 60.2 dB at tt), most likely from vhold answering the beat period by
+period, which the static pedestal deck cannot show.
