@@ -159,40 +159,40 @@ clone, gave the figures below for every row that it holds at the corners it runs
 
 | row | limit | typical | worst | source | run |
 |---|---|---|---|---|---|
-| sfdr: beat SFDR, 0.4 Vpp at 99 MHz | at least 42 dB | 52.2 dB | 46.2 dB (ss_cold) | extracted | beat |
-| sfdr_margin: the same with 3 dB to spare | at least 45 dB | 52.2 dB | 46.2 dB (ss_cold) | extracted | beat |
-| sfdr_stretch (stretch) | at least 50 dB at tt | 52.2 dB | | extracted | beat |
-| function_tt, function: beat gain | 0.8 to 1.05 | 0.812 | 0.809 (ff_hot) | extracted | beat |
+| sfdr: beat SFDR, 0.4 Vpp at 99 MHz | at least 42 dB | 56.7 dB | 47.1 dB (ss_cold) | extracted | beat |
+| sfdr_margin: the same with 3 dB to spare | at least 45 dB | 56.7 dB | 47.1 dB (ss_cold) | extracted | beat |
+| sfdr_stretch (stretch) | at least 50 dB at tt | 56.7 dB | | extracted | beat |
+| function_tt, function: beat gain | 0.8 to 1.05 | 0.819 | 0.808 (ff_hot) | extracted | beat |
 | bandwidth: tracking into the buffer | at least 300 MHz | 596 MHz | 506 MHz (ss_hot) | extracted | track |
 | switch_resistance_change: M1 and mux over 0.15 to 0.55 V | at most 12 ohm at tt | 6.8 ohm | | extracted | track |
 | switch_resistance_change_ss: the same at the slow corners | at most 15 ohm | | 19.5 ohm (ss_hot), not met after three attempts | extracted | track |
 | pedestal_spread (stretch): first track-and-hold over the input range | at most 1 mV | 0.19 mV | 0.19 mV (tt) | extracted | pedestal |
 | plate_lowest: lowest y while it floats | at least -0.3 V | -0.189 V | -0.209 V (ff_hot) | extracted | pedestal |
-| noise: output noise estimate, .noise plus kT/C of C1 and C2 | at most 400 uV rms | 319 uV | 388 uV (ff_hot) | extracted | noise |
-| noise_budget: the same against the plan's budget | at most 360 uV rms | 319 uV | 388 uV (ff_hot), not met after five attempts | extracted | noise |
-| power: supply power while sampling | at most 2.2 mW at tt | 1.80 mW | | extracted | beat |
+| noise: output noise estimate, .noise plus kT/C of C1 and C2 | at most 400 uV rms | 300.7 uV | 371.2 uV (ff_hot) | extracted | noise |
+| noise_budget: the same against the plan's budget | at most 360 uV rms | 300.7 uV | 371.2 uV (ff_hot), not met after six attempts | extracted | noise |
+| power: supply power while sampling | at most 2.2 mW at tt | 2.02 mW | | extracted | beat |
 
 The power row holds at tt only, but you should size the supply for the worst corner. The beat
-bench gives 1.80 mW at tt, 1.15 mW at ss_cold, 1.51 mW at ss_hot and 2.87 mW at ff_hot, where the
-supply is 1.98 V and the clock generator alone draws 0.57 mW. Before the repairs of this release
-tt drew 1.70 mW; the output stage's 40 uA more added about 70 uW and the junction areas of the
-clock generator's gates about 30 uW.
+bench gives 2.02 mW at tt, 1.23 mW at ss_cold, 1.72 mW at ss_hot and 3.32 mW at ff_hot, where the
+supply is 1.98 V and the clock generator alone draws 0.57 mW. The repairs of this release added
+0.22 mW at tt: the vhold amplifier's doubled tail about 0.29 mW, the output stage's 40 uA and its
+tail branches 0.11 mW, less 0.19 mW that the DAC's sources no longer dump.
 
-The node SFDR of the same runs shows where the chain loses linearity:
+The node SFDR of the same runs (`make node-table`) shows where the chain loses linearity:
 
 | corner | y | ybuf | hold | out | code |
 |---|---|---|---|---|---|
-| tt | 58.0 dB | 57.9 dB | 52.9 dB | 52.2 dB | 164 |
-| ss_cold | 56.0 dB | 55.0 dB | 53.7 dB | 46.2 dB | 173 |
-| ss_hot | 59.4 dB | 59.7 dB | 49.0 dB | 48.1 dB | 159 |
-| ff_hot | 58.6 dB | 56.1 dB | 42.5 dB | 52.2 dB | 154 |
+| tt | 60.3 dB | 59.1 dB | 55.8 dB | 56.7 dB | 127 |
+| ss_cold | 56.4 dB | 55.4 dB | 54.3 dB | 47.1 dB | 136 |
+| ss_hot | 60.3 dB | 60.3 dB | 57.6 dB | 57.3 dB | 123 |
+| ff_hot | 57.0 dB | 54.8 dB | 56.1 dB | 58.4 dB | 116 |
 
-At ss_cold the output amplifier takes 7.5 dB. Its static transfer at code 173 gives only -56 dB of
-second harmonic, mostly the DAC's and its sink's currents changing with the inverting input's
-level, so most of the loss there is in its settling. The beat bench runs at a 0.1 ns step, which
-reads the SFDR up to about 1.4 dB low (Design failures, "SFDR moved by one code"). With the drawn
-core's wire resistance extracted as well, the beat at ss_cold gives 49.4 dB
-(doc/records/resistance.md).
+C2 now keeps within 3 dB of ybuf at every corner but tt (3.24 dB). At ss_cold out loses 7 dB
+against C2's held value: the output amplifier, with a closed loop near 10 MHz there, averages hold
+over more than a clock period, and so also reads the phi2e window, in which hold follows ybuf as it
+recovers from the track phase through the gate's level-dependent resistance. The amplifier fed a
+clean staircase of the held values gives 50.0 dB there. The beat bench runs at a 0.1 ns step,
+which reads the SFDR up to about 1.4 dB low (Design failures, "SFDR moved by one code").
 
 The noise figures are estimates: ngspice has no periodic noise analysis, so the bench adds the
 .noise of the output path in hold to kT/C of both hold capacitors. The row leaves out jitter. The
