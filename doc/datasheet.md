@@ -202,12 +202,12 @@ out. Size your clock's jitter from the last column.
 
 | corner | row's estimate | with the clock path's jitter | with 2 ps more on your clock |
 |---|---|---|---|
-| tt | 318.6 uV | 319.3 uV | 350.5 uV |
-| ss_cold | 258.8 uV | 260.0 uV | 297.5 uV |
-| ss_hot | 342.6 uV | 344.1 uV | 373.2 uV |
-| ff_hot | 387.9 uV | 388.2 uV | 414.2 uV |
+| tt | 300.7 uV | 301.4 uV | 334.5 uV |
+| ss_cold | 240.2 uV | 241.5 uV | 281.7 uV |
+| ss_hot | 326.5 uV | 328.1 uV | 358.7 uV |
+| ff_hot | 371.2 uV | 371.5 uV | 398.8 uV |
 
-The amplifier line, taken apart by source in `noise.sp` at ff_hot: input pair 119.7 uV, the DAC's switched sources with their gate 139.9 uV, the second stage and nulling resistor 109.4 uV, the DAC's sink with its reference 82.1 uV, the amplifier's sink with its mirror 78.8 uV, Rf 48.5 uV and 18.9 uV of the shared bias reference, 248.1 uV in all.
+The clock path's jitter in the table is the jitter bench's bound of the previous release, 15 to 32 uV at out; the sampling edge's gate chain has not changed since. The amplifier line, taken apart by source in `noise.sp` at ff_hot with the DAC at code 160, the highest code at which the trim can end while its offset row holds: input pair 128.8 uV, the second stage and nulling resistor 133.5 uV, the DAC's level shift and switched sources with their gate 99.7 uV, the amplifier's sink and tail with their bias branches 98.1 uV, Rf 62.0 uV, the DAC's sinks 0.6 uV (switched off at that code) and 10.5 uV of the shared bias reference, 240.7 uV in all. The vhold loop gives 186.9 uV of the hold term.
 
 ![beat record and spectrum at ss_cold](plots/beat_spectrum.png)
 
@@ -281,19 +281,24 @@ worst output error is 8.0 mV (mean 1.5 mV, comparator sigma 1.11 mV, DAC unit sp
 
 | row | limit | typical | worst | source | run |
 |---|---|---|---|---|---|
-| trim: output from vtarget after trim, 20 mismatch samples | at most 10 mV at tt | 3.19 mV worst of 20, from offsets of 80 to 108 mV (codes 159 to 171) | | extracted | trim |
-| trim_target: the same in the beat run, vcal still selected | at most 10 mV | 1.16 mV | 1.89 mV (ss_cold) | extracted | beat |
-| phase_margin: output amplifier into 2 pF, worst of codes 0, 128 and 255 | at least 55 degrees | 72.1 degrees | 65.8 degrees (ff_hot, code 255) | schematic | loop |
-| dac_phase_margin: DAC reference loop | at least 55 degrees | 81.6 | 78.4 (ss_cold) | schematic | loop |
-| amplifier_window_low: lowest input the amplifier follows | at most 0.85 V | 0.601 V | 0.650 V (ff_hot) | schematic | loop |
-| amplifier_window_high: highest input the amplifier follows | at least 1.25 V | 1.376 V | 1.376 V (tt) | schematic | loop |
-| dac_range_up, dac_range_down: output step from code 128 to 0 and to 255 | at least 300 mV | 317.3, 314.7 mV | 316.2, 312.8 mV (ff_hot) | schematic | dac |
+| trim: output from vtarget after trim, 20 mismatch samples | at most 10 mV at tt | 4.89 mV worst of 20, from offsets of -11.3 to 13.4 mV (codes 123 to 133) | | extracted | trim |
+| trim_offset_mismatch, trim_code_mismatch: offset before trim and final code, the same 20 samples | -80 to 80 mV, codes 96 to 160 | -11.3 to 13.4 mV, codes 123 to 133 | | extracted | trim |
+| trim_offset: offset before trim, vcal selected | -80 to 80 mV | -1.2 mV | -30.5 mV (ff_hot) | extracted | beat |
+| trim_code: code where the search ends | 96 to 160 | 127 | 116 (ff_hot) | extracted | beat |
+| trim_target: output from vtarget in the beat run, vcal still selected | at most 10 mV | 1.92 mV | 2.22 mV (ss_cold) | extracted | beat |
+| output_hd2: out's second harmonic for a 1 MHz, 0.34 Vpp sine on hold, worst of codes 96, 128, 160 | at most -66 dB | -59.6 dB | -57.7 dB (ss_hot), not met | schematic | distortion |
+| phase_margin: output amplifier into 2 pF, worst of codes 0, 128 and 255 | at least 55 degrees | 79.5 degrees | 68.2 degrees (ff_hot, code 255) | schematic | loop |
+| dac_phase_margin: DAC reference loop | at least 55 degrees | 71.5 | 62.5 (ss_cold) | schematic | loop |
+| amplifier_window_low: lowest input the amplifier follows | at most 0.85 V | 0.417 V | 0.489 V (ss_cold) | schematic | loop |
+| amplifier_window_high: highest input the amplifier follows | at least 1.25 V | 1.625 V | 1.320 V (ss_cold) | schematic | loop |
+| dac_range_up, dac_range_down: output step from code 128 to 0 and to 255 | at least 300 mV | 324.6, 314.6 mV | 318.7, 312.6 mV (ss_cold) | schematic | dac |
 | comparator_offset: sigma over 20 mismatch samples | at most 1.5 mV at tt | 1.11 mV | | schematic | comparator |
 | comparator_headroom: tail above its saturation voltage, 20 samples | at least 0 mV | | 91.1 mV (tt) | schematic | comparator |
-| vhold_impedance: at 100 MHz with its decoupling | at most 500 ohm | 130 ohm | 150 ohm (ff_hot) | extracted | vhold |
-| vhold_phase_margin | at least 55 degrees | 84.9 | 83.1 (ff_hot) | extracted | vhold |
+| vhold_impedance: at 100 MHz with its decoupling | at most 500 ohm | 64.8 ohm | 74.2 ohm (ff_hot) | extracted | vhold |
+| vhold_phase_margin | at least 55 degrees | 85.9 | 85.0 (ff_hot) | extracted | vhold |
 | startup: reference current 5 us after a 10 us supply ramp | at least 1 uA | 9.91 uA | 6.44 uA (ss_cold) | schematic | startup |
-| vhold_settling: within 1 mV after a 100 ns supply step | at most 500 ns | 255 ns | 297 ns (ss_cold) | extracted | startup |
+| vhold_settling: within 1 mV after a 100 ns supply step | at most 500 ns | 368 ns | 488 ns (ss_cold) | extracted | startup |
+| dac_settling: out within 1 LSB after a 100 ns supply step, codes 0 and 255 | at most 3000 ns | 1959 ns | 2411 ns (ss_hot) | schematic | startup |
 
 The DAC's net current flows through Rf into out, so the output stage's current follows the code.
 Its sink carries 200 uA, and at code 255 the DAC and its level shift return about 148 uA through
@@ -331,11 +336,12 @@ level shift and of the units that the code switches in near the top of the hold 
 | row | limit | typical | worst | source | run |
 |---|---|---|---|---|---|
 | clock_phi1e_early: phi1e falls ahead of phi1 | at least 100 ps | 370 ps | 305 ps (ff_hot) | extracted | clocks |
-| clock_phi2e_delay: phi2e rises after phi2 | at least 1 ns | 1.19 ns | 1.12 ns (ff_hot) | extracted | clocks |
-| clock_phi2e_early: phi2e falls ahead of phi2 | at least 100 ps | 164 ps | 124 ps (ff_hot) | extracted | clocks |
+| clock_phi2e_delay: phi2e rises after phi2 | at least 1 ns | 1.19 ns | 1.13 ns (ff_hot) | extracted | clocks |
+| clock_phi2e_early: phi2e falls ahead of phi2 | at least 100 ps | 163 ps | 123 ps (ff_hot) | extracted | clocks |
 | clock_phi2e_high: C2's settling window | at least 4 ns | 4.63 ns | 4.35 ns (ss_cold) | extracted | clocks |
-| clock_settling_ratio: window over C2's time constant | at least 5 | 7.2 | 5.07 (ss_cold) | extracted | clocks |
-| clock_cal_settle: x against the vcal pin before phi1e falls | at most 0.5 mV | 0.002 mV | 0.125 mV (ss_hot) | extracted | clocks |
+| clock_settling_ratio: window over C2's time constant | at least 5 | 7.2 | 5.11 (ss_cold) | extracted | clocks |
+| hold_kick: C2's held value against ybuf's SFDR | at most 3 dB | 3.24 dB, not met | 3.24 dB (tt) | extracted | beat |
+| clock_cal_settle: x against the vcal pin before phi1e falls | at most 0.5 mV | 0.002 mV | 0.128 mV (ss_hot) | extracted | clocks |
 
 ### Trim logic
 
