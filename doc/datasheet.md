@@ -221,8 +221,8 @@ across C1 at the five input levels at tt.
 
 | row | limit | typical | worst | source | run |
 |---|---|---|---|---|---|
-| model_agreement: model SFDR against the transistor chain, both held at one code | at most 3 dB at tt | 1.53 dB (model 53.92 dB, chain 52.39 dB at code 164) | | model and extracted | model |
-| model_sfdr: model beat SFDR | at least 42 dB | 53.9 dB | 47.2 dB (ss_hot) | model | model_alone |
+| model_agreement: model SFDR against the transistor chain, both held at one code | at most 3 dB at tt | 2.03 dB (model 56.91 dB, chain 54.89 dB at code 126) | | model and extracted | model |
+| model_sfdr: model beat SFDR, with the same margin as sfdr_margin | at least 45 dB | 56.9 dB | 47.0 dB (ss_cold) | model | model_alone |
 
 The model (`rodscope/model.py`) rebuilds the beat from block benches at the same corner: the
 held levels of the first track-and-hold, the follower and C2 over nine DC inputs, the tracking
@@ -231,7 +231,11 @@ static transfer at the code, its read after a step of hold (`amplifier_step.sp`,
 15 mV across the hold range), and C1 and C2 from the kit's MIM model. No parameter comes from a
 beat. Each period runs as the circuit does. In the phi2e window hold settles towards ybuf and
 carries no gate charge; when the window closes, C2's gate charge lands on hold, and the amplifier
-reads hold through its static transfer and its step lag. The model samples the tone once a
+reads hold through its static transfer and its step lag. The amplifier averages hold over about
+a clock period, so it also reads the window's own content, hold following ybuf as ybuf recovers
+from the track phase: the model takes hold's mean over the window at nine levels from the
+pedestal deck and reads it out through the amplifier's static slope (term window_content, the
+largest at tt, -56.6 dB). The model samples the tone once a
 period, so it reproduces the inversion and the time reversal, and it prints each term of the SFDR
 budget with every other term made straight. Level terms add linearly, rate terms add linearly,
 and the two groups add as powers.
@@ -245,9 +249,9 @@ by one code"); at 50 ps it moves by less than 0.05 dB.
 
 | code | model | transistor chain (50 ps) |
 |---|---|---|
-| 163 | 53.93 dB | 52.40 dB |
-| 164, the model's trim | 53.92 dB | 52.39 dB |
-| 165 | 53.90 dB | 52.38 dB |
+| 125 | 56.77 dB | 54.87 dB |
+| 126, the model's trim | 56.91 dB | 54.89 dB |
+| 127 | 56.96 dB | 54.91 dB |
 
 The model stays 1.5 dB above the chain, because vhold carries a second harmonic in the beat about
 twice what its static curve gives (Design failures, "Model 2.3 dB above the transistors after the
@@ -338,7 +342,7 @@ level shift and of the units that the code switches in near the top of the hold 
 | clock_phi1e_early: phi1e falls ahead of phi1 | at least 100 ps | 370 ps | 305 ps (ff_hot) | extracted | clocks |
 | clock_phi2e_delay: phi2e rises after phi2 | at least 1 ns | 1.19 ns | 1.13 ns (ff_hot) | extracted | clocks |
 | clock_phi2e_early: phi2e falls ahead of phi2 | at least 100 ps | 163 ps | 123 ps (ff_hot) | extracted | clocks |
-| clock_phi2e_high: C2's settling window | at least 4 ns | 4.63 ns | 4.35 ns (ss_cold) | extracted | clocks |
+| clock_phi2e_high: C2's settling window | at least 4 ns | 4.64 ns | 4.36 ns (ss_cold) | extracted | clocks |
 | clock_settling_ratio: window over C2's time constant | at least 5 | 7.2 | 5.11 (ss_cold) | extracted | clocks |
 | hold_kick: C2's held value against ybuf's SFDR | at most 3 dB | 3.24 dB, not met | 3.24 dB (tt) | extracted | beat |
 | clock_cal_settle: x against the vcal pin before phi1e falls | at most 0.5 mV | 0.002 mV | 0.128 mV (ss_hot) | extracted | clocks |
