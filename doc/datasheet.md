@@ -24,9 +24,9 @@ centred on the trim target.
 |---|---|
 | first track-and-hold | transmission-gate mux (signal or vcal), M1 nfet_01v8_lvt 128 um, M2 bottom-plate switch on phi1e, M3 to vhold on phi2, C1 of eight 53 fF MIM units (0.42 pF) |
 | follower | pfet_01v8_lvt source follower in its own n-well, 160 uA from a common-centroid current source |
-| second track-and-hold | lvt transmission gate on phi2e with half-size dummies, C2 of six MIM units (0.32 pF) |
-| output amplifier | two-stage Miller amplifier in unity gain through a 5 kohm res_high_po feedback resistor, output stage sinking 160 uA so that it keeps 96 uA when the DAC returns its full current through Rf |
-| trim DAC | 8-bit binary current DAC into the amplifier's inverting input, ±300 mV at the output |
+| second track-and-hold | lvt transmission gate on phi2e with half-size dummies on hold and a pmos dummy on ybuf that takes back the gate pmos's kick, C2 of six MIM units (0.32 pF) |
+| output amplifier | two-stage Miller amplifier in unity gain through a 5 kohm res_high_po feedback resistor, input pair in an isolated p-well on its cascoded tail, output stage sinking 200 uA, closed loop 15.5 MHz at tt |
+| trim DAC | 8-bit sign-magnitude current DAC into the amplifier's inverting input (sources above code 128, sinks below, unselected units off), a 100 mV level shift, ±300 mV at the output |
 | clock generator | non-overlapping phases with an uneven split, early phi1e, RC-delayed phi2e, built from the project's own inverter, NAND and NOR gates with the standard cells' finger sizes |
 | comparator | preamplified latch, strobed by trim_clk |
 | bias reference | constant-gm reference with start-up, vhold amplifier with a follower replica |
@@ -253,11 +253,13 @@ by one code"); at 50 ps it moves by less than 0.05 dB.
 | 126, the model's trim | 56.91 dB | 54.89 dB |
 | 127 | 56.96 dB | 54.91 dB |
 
-The model stays 1.5 dB above the chain, because vhold carries a second harmonic in the beat about
-twice what its static curve gives (Design failures, "Model 2.3 dB above the transistors after the
-circuit repairs").
+The model stays 2.0 dB above the chain. Its first stage reads 3.7 dB better than the transistors'
+y, most likely because vhold answers the beat period by period, which its static curve cannot show
+(Design failures, "Model 9 dB above the transistors after the output path's repair").
 
-At every corner `make model-table` holds the model at the code where the beat bench's own search
+The table below was recorded on 2026-12-25 for the circuit before this release's repairs and
+has not been run again; the model's figures at every corner on the repaired chain are the row
+model_sfdr's above. At every corner `make model-table` holds the model at the code where the beat bench's own search
 ended and compares the two (doc/records/model_table.md):
 
 | corner | code | beat SFDR (0.1 ns) | model SFDR | model less beat | largest model terms |
