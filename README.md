@@ -73,8 +73,13 @@ Both install the Python packages of `requirements.txt` first and draw the core w
 under build/. `make` prints the beat figures and the rows they meet. `make test` runs pytest on
 the measurements, the model and the trim model, then `signoff run` on the drawn core's
 configuration (`signoff/rodscope_core.toml`) and on the whole chain (`signoff/rodscope.toml`).
-`.ci/run` runs it after installing what it needs and prints the CPU time of the whole run
-(user plus system) at its end, because a landing may run on two cores. The last run on a fresh clone with an empty HOME took 1181 s on 8 cores and 117.6 CPU-minutes, over the budget of 100 that leaves room for the differential mode. The trim's 20 mismatch samples take about 43 CPU-minutes, the model at tt with its three transistor beats about 11, the model alone at every corner about 12 and as much again under its planted fault, and the four beats about 16 (one run of each bench at tt, timed alone). Raw files are read with spicelib's
+`.ci/run` runs it after installing what it needs and prints the wall time and the CPU time
+(user plus system) of the whole run at its end. CI is budgeted in wall time on 8 cores: it aims
+at 30 minutes and must stay under 60 on a machine about twice as slow. The run of 2026-12-26 on a
+fresh clone with an empty HOME took 28.0 minutes on 8 cores and 151.3 CPU-minutes: the chain's
+rows 22.3 minutes, its three planted faults 5.5 minutes and the drawn core's configuration under a
+minute. The trim's 20 mismatch samples, the model at tt with its three held-code beats and the
+model alone at every corner and under its fault take most of it. Raw files are read with spicelib's
 reader (`rodscope/measure.py`).
 
 Work on one bench at one corner with `signoff sim signoff/rodscope.toml BENCH --corner tt`.
