@@ -479,3 +479,10 @@ model reads it out through the amplifier's static slope as the term window_conte
 against 54.89 dB at code 126 (2.03 dB). The model's first stage still reads better than the
 transistors' y (63.9 against 60.2 dB at tt), most likely from vhold answering the beat period by
 period, which the static pedestal deck cannot show.
+
+## The planted dummy fault escaped the model row
+Once the model read hold's window content, the planted fault output_dummies_in_phase (C2's
+dummies clocked with the gate) moved the model's SFDR to 49.2, 46.4, 43.8 and 43.9 dB at tt,
+ss_cold, ss_hot and ff_hot, but no longer under the model_sfdr row's 42 dB, and the sign-off
+failed its faults check (`.ci/run`, 2026-12-26). The row now holds the model to the same 45 dB
+as the beat's sfdr_margin row. The unfaulted model gives 47.0 dB at its worst corner (ss_cold).
