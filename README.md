@@ -75,10 +75,11 @@ the measurements, the model and the trim model, then `signoff run` on the drawn 
 configuration (`signoff/rodscope_core.toml`) and on the whole chain (`signoff/rodscope.toml`).
 `.ci/run` runs it after installing what it needs and prints the wall time and the CPU time
 (user plus system) of the whole run at its end. CI is budgeted in wall time on 8 cores: it aims
-at 30 minutes and must stay under 60 on a machine about twice as slow. The run of 2026-12-26 on a
-fresh clone with an empty HOME took 28.0 minutes on 8 cores and 151.3 CPU-minutes: the chain's
-rows 22.3 minutes, its three planted faults 5.5 minutes and the drawn core's configuration under a
-minute. The trim's 20 mismatch samples, the model at tt with its three held-code beats and the
+at 30 minutes and must stay under 60 on a machine about twice as slow. The runs of 2026-12-26 on a
+fresh clone with an empty HOME took 28.0 minutes on 8 cores and 151.3 CPU-minutes (the chain's
+rows 22.3 minutes, its three planted faults 5.5 minutes, the drawn core's configuration under a
+minute), and 35.5 minutes and 176.9 CPU-minutes for the last one, which shared the machine with
+another sign-off run for its first 19 minutes. The trim's 20 mismatch samples, the model at tt with its three held-code beats and the
 model alone at every corner and under its fault take most of it. Raw files are read with spicelib's
 reader (`rodscope/measure.py`).
 
