@@ -215,14 +215,11 @@ def distortion_deck(folder, header, netlist, code):
 def distortion(folder, text, code):
     """HD2 of each copy of the distortion deck by its code, the moved copy's centre and closed loop."""
     codes = {copy: code if copy == MOVED_COPY else copy for copy in post.DISTORTION_CODES}
-    waves = measure.read_raw(folder / "amplifier_distortion.raw", ["time", *(f"v(out{copy})" for copy in codes)])
-    instants = post.DISTORTION_START + post.DISTORTION_PERIOD * np.arange(post.DISTORTION_POINTS) \
-        / post.DISTORTION_POINTS
     found = {"hd2_db": {}}
-    for copy, held in codes.items():
-        record = measure.sample(waves["time"], waves[f"v(out{copy})"], instants)
-        found["hd2_db"][held] = float(measure.harmonic(record, 2))
-        log(f"distortion bench at code {held}: HD2 {found['hd2_db'][held]:.1f} dB")
+    for copy, (second, _) in post.distortion_harmonics(folder, codes).items():
+        held = codes[copy]
+        found["hd2_db"][held] = float(second)
+        log(f"distortion bench at code {held}: HD2 {second:.1f} dB")
     found["centre_v"] = figure(text, f"centre_code{MOVED_COPY}_v", "distortion")
     for millivolts in (730, 1250):
         found[f"closed_loop_{millivolts}mv_mhz"] = figure(text, f"closed_loop_{millivolts}mv_mhz", "distortion")

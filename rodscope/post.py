@@ -142,19 +142,27 @@ def hold_chain(folder):
     return figures
 
 
-def distortion(folder):
-    traces = {code: f"v(out{code})" for code in DISTORTION_CODES}
+def distortion_harmonics(folder, copies=DISTORTION_CODES):
+    """Second and third harmonic in dB of each copy's out over the distortion deck's second tone period."""
+    traces = {copy: f"v(out{copy})" for copy in copies}
     waves = measure.read_raw(folder / "amplifier_distortion.raw", ["time", *traces.values()])
     instants = DISTORTION_START + DISTORTION_PERIOD * np.arange(DISTORTION_POINTS) / DISTORTION_POINTS
-    figures = {}
-    for code, trace in traces.items():
+    found = {}
+    for copy, trace in traces.items():
         record = measure.sample(waves["time"], waves[trace], instants)
-        figures[f"hd2_code{code}_db"] = measure.harmonic(record, 2)
-        figures[f"hd3_code{code}_db"] = measure.harmonic(record, 3)
-        print(f"code {code}: HD2 {figures[f'hd2_code{code}_db']:.1f} dB, HD3 {figures[f'hd3_code{code}_db']:.1f} dB",
-              file=sys.stderr)
+        found[copy] = (measure.harmonic(record, 2), measure.harmonic(record, 3))
+    return found
+
+
+def distortion(folder):
+    figures = {}
+    for code, (second, third) in distortion_harmonics(folder).items():
+        figures[f"hd2_code{code}_db"] = second
+        figures[f"hd3_code{code}_db"] = third
+        print(f"code {code}: HD2 {second:.1f} dB, HD3 {third:.1f} dB", file=sys.stderr)
     figures["hd2_db"] = measure.worst([figures[f"hd2_code{code}_db"] for code in DISTORTION_CODES], "max")
     return figures
+
 
 BENCHES = {"beat": beat, "track": track, "hold_chain": hold_chain, "distortion": distortion}
 
