@@ -257,22 +257,23 @@ The model stays 2.0 dB above the chain. Its first stage reads 3.7 dB better than
 y, most likely because vhold answers the beat period by period, which its static curve cannot show
 (Design failures, "Model 9 dB above the transistors after the output path's repair").
 
-The table below was recorded on 2026-12-25 for the circuit before this release's repairs and
-has not been run again; the model's figures at every corner on the repaired chain are the row
-model_sfdr's above. At every corner `make model-table` holds the model at the code where the beat bench's own search
-ended and compares the two (doc/records/model_table.md):
+At every corner `make model-table` holds the model at the code where the beat bench's own search
+ended and compares the two (doc/records/model_table.md). Its last run came in the middle of this
+release: the output path was repaired, but C2's ybuf dummy, the doubled vhold tail and the model's
+window_content term were not yet in. It has not been run again since, so the table below reads the
+model without the window term; the model's figures at every corner on the released chain are the
+row model_sfdr's above.
 
 | corner | code | beat SFDR (0.1 ns) | model SFDR | model less beat | largest model terms |
 |---|---|---|---|---|---|
-| tt | 164 | 52.2 dB | 53.9 dB | +1.7 dB | amplifier settling -57.7 dB, C2's gate charge -58.4 dB |
-| ss_cold | 173 | 46.2 dB | 49.7 dB | +3.5 dB | amplifier settling -53.8 dB, amplifier -59.4 dB |
-| ss_hot | 159 | 48.1 dB | 47.2 dB | -0.9 dB | C2's gate charge -49.3 dB, amplifier -51.2 dB |
-| ff_hot | 154 | 52.2 dB | 50.0 dB | -2.1 dB | C2's gate charge -43.7 dB, amplifier settling -48.1 dB |
+| tt | 124 | 57.9 dB | 60.0 dB | +2.1 dB | output sampler -58.4 dB, amplifier settling -61.4 dB |
+| ss_cold | 134 | 48.1 dB | 57.5 dB | +9.3 dB | amplifier settling -58.0 dB, output sampler -60.2 dB |
+| ss_hot | 119 | 60.0 dB | 55.6 dB | -4.4 dB | output sampler -49.3 dB, amplifier settling -53.4 dB |
+| ff_hot | 113 | 49.0 dB | 48.9 dB | -0.2 dB | output sampler -43.7 dB, amplifier settling -47.9 dB |
 
-The beat bench's 0.1 ns step reads its own figure slightly low (52.2 dB against 52.4 dB for the
-50 ps held-code beat at tt). At ss_cold the model still misses part of the output amplifier's loss
-(hold 53.7 dB, out 46.2 dB in the transistors), and at ff_hot it reads more of C2's gate charge
-at out than the transistors show (hold 42.5 dB, out 52.2 dB).
+At ss_cold that model missed the window's content, which the released model now reads (47.0 dB
+there against the node table's 47.1 dB), and at ff_hot the transistors still carried C2's kick,
+which the ybuf dummy has since taken back.
 
 The long records come from the model (`make model-records`, doc/records/model_records.md). Over
 16 beat periods, each sample carries the noise bench's terms (plate, vhold loop, follower, gate
