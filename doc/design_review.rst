@@ -690,6 +690,12 @@ from ``amplifier_distortion.sp`` and ``loop_gain.sp`` (schematic).
      - ``startup.sp`` holds the DAC with its reference and the amplifier at codes 0 and 255 from a
        100 ns supply step; row ``dac_settling`` (3000 ns): 1666 ns at tt, 2411 ns worst
        (ss_hot).
+   * - Trim drift
+     - The documents gave the trim's centring without its condition: the held code holds only at
+       the search's temperature and supply.
+     - misleads
+     - Both now state it; the datasheet says to trim again after either moves.
+     - Documents only.
 
 The beat after these repairs (``make node-table``, core extracted) reads 56.7 dB at tt, 47.1 dB
 at ss_cold, 57.3 dB at ss_hot and 58.4 dB at ff_hot, with gains of 0.808 to 0.821. The last

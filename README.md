@@ -5,7 +5,7 @@ periodic input at 100 MHz with a bottom-plate track-and-hold, buffers the held p
 again and drives the result into 2 pF as a 1 MHz beat for a slow on-die ADC. A start-up trim
 (a successive-approximation search in SystemVerilog, a comparator and a current DAC into the
 output amplifier's feedback resistor) removes the constant pedestal and level shift, so the beat
-is centred on the 0.9 V trim target.
+is centred on the 0.9 V trim target at the temperature and supply where the trim ran.
 
 Each sample lands 1/100 of an input period earlier on the waveform than the one before, and the
 signal path inverts. The output is therefore the input inverted and reversed in time: in
@@ -33,13 +33,13 @@ run on 2026-12-26; the whole sign-off that `.ci/run` runs judges the same rows a
 | beat SFDR, 0.4 Vpp at 99 MHz | at least 42 dB (45 dB project margin) | 56.7 dB | 47.1 dB (ss_cold) | extracted | beat |
 | beat gain | 0.8 to 1.05 | 0.819 | 0.808 (ff_hot) | extracted | beat |
 | tracking bandwidth | at least 300 MHz | 596 MHz | 506 MHz (ss_hot) | extracted | track |
-| trim error, 20 mismatch samples at tt | at most 10 mV | TRIM_TT | | extracted | trim |
+| trim error, 20 mismatch samples at tt | at most 10 mV | 4.89 mV worst of 20 | | extracted | trim |
 | output noise estimate | at most 400 uV rms | 300.7 uV | 371.2 uV (ff_hot) | extracted | noise |
 | output noise, the plan's budget | at most 360 uV rms | 300.7 uV | 371.2 uV (ff_hot), not met | extracted | noise |
 | phase margin, codes 0, 128 and 255 | at least 55 degrees | 79.5 degrees | 68.2 degrees (ff_hot, code 255) | schematic | loop |
 | supply power while sampling | at most 2.2 mW at tt | 2.02 mW | 3.32 mW at ff_hot, where no row applies | extracted | beat |
 | output path HD2, 1 MHz sine on hold, codes 96, 128, 160 | at most -66 dB (project) | -59.5 dB | -57.7 dB (ss_hot, code 160), not met | schematic | distortion |
-| model SFDR against the transistors | at most 3 dB at tt | MODEL_TT | | model and extracted | model |
+| model SFDR against the transistors | at most 3 dB at tt | 2.03 dB (model 56.91 dB, chain 54.89 dB at code 126) | | model and extracted | model |
 | switch resistance change, slow corners | at most 15 ohm | | 19.5 ohm (ss_hot), not met | extracted | track |
 
 The trim now starts near its centre: before the search the output sits -30.5 to +21.5 mV from the

@@ -5,7 +5,7 @@ periodic waveform on the chip, such as a divided supply tap during a repeating w
 a slow on-die ADC a copy of it slowed down a hundred times. A 99 MHz periodic input is sampled at
 100 MHz by a bottom-plate track-and-hold, buffered, held again and driven into 2 pF as a 1 MHz
 beat. A start-up trim removes the constant pedestal and level shift of the chain, so the beat is
-centred on the trim target.
+centred on the trim target at the temperature and supply where the trim ran.
 
 ## Block diagram
 
@@ -132,6 +132,10 @@ reference pulls the sources' gate down hard until its sense node passes about 0.
 sinks' gate follows through its 80 kohm filter, and at code 0 out reaches 1 LSB of its level
 1.67 to 2.41 us after a 100 ns supply step (row `dac_settling`, `startup.sp`). The pull-down is
 powered from vtarget, so vtarget must be present from power-up.
+
+The search sets the code once and then holds it, so out stays within the trim's error only at the
+temperature and supply where the trim ran. Run the trim again (take rst_n low and release it)
+after either has moved; vcal stays selected until done rises again.
 
 In simulation the search's reset acts on the falling edge of `rst_n`, because Icarus sees no
 edge on a level held low from time zero. The benches therefore start `rst_n` high and pull it low
