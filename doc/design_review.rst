@@ -691,8 +691,8 @@ from ``amplifier_distortion.sp`` and ``loop_gain.sp`` (schematic).
        100 ns supply step; row ``dac_settling`` (3000 ns): 1666 ns at tt, 2411 ns worst
        (ss_hot).
    * - Trim drift
-     - The documents gave the trim's centring without its condition: the held code holds only at
-       the search's temperature and supply.
+     - The documents gave the trim's centring without its condition: the held code centres the
+       beat only at the search's temperature and supply.
      - misleads
      - Both now state it; the datasheet says to trim again after either moves.
      - Documents only.
